@@ -7,9 +7,10 @@ switched exchange capacitors, and converted by a single-slope comparator that re
 cascoded gain stage.
 
 The plan was reviewed twice, both times by reading and hand calculation. We list what each review
-found, what the plan does about it and which test or run covers it. Today only the gain bench and
-the ``dampix check-guard`` layout script exist, so none of the tests that the first review
-names has been written yet.
+found, what the plan does about it and which test or run covers it. Today the gain bench, the
+``dampix check-guard`` layout script and the network model exist. None of the tests that the first
+review names has been written yet. The network model reproduces the figures of the second and
+third findings (see the network model note).
 
 First review
 ------------
@@ -125,7 +126,7 @@ each case is a rule for the part that will carry it (below) and an item on the p
      - Not built yet
      - Vertical C_E 12 % high reads 0.47 % with the planned step and 2.1 % with the step turned.
        Vertical C_E wired back to their own nodes read 0.0 % and 41 %.
-     - Hand calculation and a phase-by-phase model of the 4x4 pixel network
+     - ``dampix.network`` on 4x4 pixels. ``tests/test_network.py`` holds the 0.47 % and 2.1 %.
    * - Comparator lag carries a white pixel past count 255, and an 8-bit count wraps it to black.
      - Not built yet
      - A 1.5 V node is code 256 without lag and 258 to 262 with 260 ns to 680 ns of lag, stored as

@@ -6,7 +6,10 @@ four-photodiode cell of a switched-capacitor Gaussian diffusion network after "C
 Imager Architectures for Feature Detection" (Section III.A).
 
 The default specification is `spec/dampix_cell.toml`. Today the tool builds the gain stage
-`dampix_gain` (schematic, gain bench and layout); the rest of the cell follows.
+`dampix_gain` (schematic, gain bench and layout) and holds the paper's equations 6 to 14
+(`dampix.equations`) and a phase-by-phase model of the exchange network (`dampix.network`, with
+its measurements in `dampix.kernel`, described in the note "Network model"). The rest of the
+cell follows.
 
 ## Setting up
 
@@ -27,7 +30,7 @@ and builds the layouts into `build/gds/`. `make test` runs the tests.
 | KLayout | the PDK's SG13_dev PCells (`klayout -zz`) and the `klayout` Python module |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3.11 or newer | numpy, scipy, jinja2, gdstk, klayout, spicelib and pytest from PyPI, all served |
+| Python 3.11 or newer | numpy, scipy, jinja2, gdstk, klayout, spicelib and pytest from PyPI, all served; matplotlib for the plots of the notes (extra `doc`) |
 
 The design is signed off by `signoff run signoff/dampix_cell.toml`. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in
