@@ -3,9 +3,9 @@
 # and sigma but never the CDS gain.
 
 import math
-import numbers
-
 import numpy as np
+
+from dampix import values
 
 
 class EquationError(ValueError):
@@ -14,59 +14,60 @@ class EquationError(ValueError):
 
 # INPUT CHECKS
 
-def _number(name, value):
-    if isinstance(value, (bool, np.bool_, str, bytes)):
-        raise EquationError(f"{name} must be a number, got {value!r}")
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise EquationError(f"{name} must be a number, got {value!r}") from None
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise EquationError(f"{name} must be finite, got {value!r}")
+def _number(name, value, single=False):
+    if single:
+        return values.real(name, value, EquationError)
+    array = values.real_array(name, value, EquationError)
     return array if array.ndim else float(array)
 
 
-def _capacitance(name, value):
-    value = _number(name, value)
+def _capacitance(name, value, single=False):
+    value = _number(name, value, single)
     if np.any(np.asarray(value) <= 0):
         raise EquationError(f"{name} must be a positive capacitance, got {value!r}")
     return value
 
 
-def _parasitic(name, value):
-    value = _number(name, value)
+def _parasitic(name, value, single=False):
+    value = _number(name, value, single)
     if np.any(np.asarray(value) < 0):
         raise EquationError(f"{name} must not be negative, got {value!r}")
     return value
 
 
-def _positive(name, value):
-    value = _number(name, value)
+def _positive(name, value, single=False):
+    value = _number(name, value, single)
     if np.any(np.asarray(value) <= 0):
         raise EquationError(f"{name} must be positive, got {value!r}")
     return value
 
 
+def _in_range(result, *names):
+    # capacitances near the float limits overflow into a silent 0 or inf
+    if not math.isfinite(result) or result <= 0:
+        raise EquationError(f"{', '.join(names)} lie outside the floating-point range")
+    return result
+
+
 def check_alpha(value, name="alpha"):
-    value = _number(name, value)
-    if np.ndim(value) or not 0 < value < 0.25:
+    value = _number(name, value, single=True)
+    if not 0 < value < 0.25:
         raise EquationError(f"{name} must lie between 0 and 1/4, got {value!r}")
     return value
 
 
 def check_updates(value, name="updates", least=0):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
-        raise EquationError(f"{name} must be a whole number of updates, got {value!r}")
-    if value < least:
-        raise EquationError(f"{name} must be at least {least}, got {value!r}")
-    return int(value)
+    return values.count(name, value, EquationError, least)
 
 
-def _neighbours(name, values, count=None):
-    values = list(values)
-    if count is not None and len(values) != count:
-        raise EquationError(f"{name} must hold {count} voltages, got {len(values)}")
-    return [_number(f"{name}[{index}]", value) for index, value in enumerate(values)]
+def _neighbours(name, voltages, count):
+    try:
+        voltages = list(voltages)
+    except TypeError:
+        raise EquationError(f"{name} must be a list of {count} voltages, got {voltages!r}") from None
+    if len(voltages) != count:
+        raise EquationError(f"{name} must hold {count} voltages, got {len(voltages)}")
+    return [_number(f"{name}[{index}]", value) for index, value in enumerate(voltages)]
 
 
 # CDS AND COMPARATOR
@@ -122,7 +123,10 @@ def alpha(c_p, c_e, c_node=0.0, c_ex=0.0):
     """Weight of each neighbour in one update, with the node and exchange-plate parasitics."""
     exchange = _capacitance("c_e", c_e) + _parasitic("c_ex", c_ex)
     node = _capacitance("c_p", c_p) + _parasitic("c_node", c_node)
-    return exchange / (node + 4 * exchange)
+    result = exchange / (node + 4 * exchange)
+    for value in np.ravel(result):
+        _in_range(value, "c_p", "c_e", "c_node", "c_ex")
+    return result
 
 
 def diffusion_update(v, neighbours, c_p, c_e, c_node=0.0, c_ex=0.0):
@@ -138,7 +142,8 @@ def diffusion_update(v, neighbours, c_p, c_e, c_node=0.0, c_ex=0.0):
 
 
 def gaussian_weight(sigma):
-    return math.exp(-1 / (2 * _positive("sigma", sigma) ** 2))
+    sigma = _positive("sigma", sigma, single=True)
+    return math.exp(-0.5 / sigma / sigma)
 
 
 def gaussian_update(v, neighbours, sigma):
@@ -157,7 +162,10 @@ def diffusion_update_unequal(v, c_p, neighbours):
     """
     v = _number("v", v)
     c_p = _capacitance("c_p", c_p)
-    pairs = list(neighbours)
+    try:
+        pairs = list(neighbours)
+    except TypeError:
+        raise EquationError(f"neighbours must be a list of (voltage, capacitance) pairs, got {neighbours!r}") from None
     if not pairs:
         raise EquationError("neighbours must hold at least one (voltage, capacitance) pair")
     charge, capacitance = c_p * v, c_p
@@ -174,43 +182,47 @@ def diffusion_update_unequal(v, c_p, neighbours):
 
 def sigma_per_update(c_p, c_e, c_node=0.0, c_ex=0.0):
     """Equation 10, the sampled-Gaussian reading of one update (neighbour to centre C_E / C_P)."""
-    node = _capacitance("c_p", c_p) + _parasitic("c_node", c_node)
-    exchange = _capacitance("c_e", c_e) + _parasitic("c_ex", c_ex)
+    node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
+    exchange = _capacitance("c_e", c_e, True) + _parasitic("c_ex", c_ex, True)
     if exchange >= node:
         raise EquationError(f"c_e ({exchange!r} with c_ex) must be smaller than c_p ({node!r} with c_node)")
-    return (2 * math.log(node / exchange)) ** -0.5
+    return (2 * math.log(_in_range(node / exchange, "c_p", "c_e"))) ** -0.5
 
 
 def sigma_after(updates, c_p, c_e, c_node=0.0, c_ex=0.0):
     """Equation 11, the variance reading: each update adds 2 alpha per axis."""
     updates = check_updates(updates)
+    for name, value in (("c_p", c_p), ("c_e", c_e), ("c_node", c_node), ("c_ex", c_ex)):
+        _number(name, value, single=True)
     return math.sqrt(2 * updates * alpha(c_p, c_e, c_node, c_ex))
 
 
 def exchange_for_alpha(alpha_value, c_p, c_node=0.0, c_ex=0.0):
     """Drawn C_E that gives alpha once the parasitics are added."""
     alpha_value = check_alpha(alpha_value)
-    node = _capacitance("c_p", c_p) + _parasitic("c_node", c_node)
-    c_ex = _parasitic("c_ex", c_ex)
-    drawn = alpha_value * node / (1 - 4 * alpha_value) - c_ex
-    if drawn <= 0:
-        raise EquationError(f"c_ex ({c_ex!r}) alone exceeds the exchange capacitance that alpha {alpha_value!r} needs")
-    return drawn
+    node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
+    return _drawn(alpha_value * node / (1 - 4 * alpha_value), c_ex, f"alpha {alpha_value!r}")
+
+
+def _drawn(needed, c_ex, target):
+    c_ex = _parasitic("c_ex", c_ex, True)
+    if not math.isfinite(needed):
+        raise EquationError("c_p and c_node lie outside the floating-point range")
+    if needed - c_ex <= 0:
+        raise EquationError(f"{target} needs {needed!r} of exchange capacitance, "
+                            f"which c_ex ({c_ex!r}) leaves no room to draw")
+    return needed - c_ex
 
 
 def exchange_for_sigma_per_update(sigma, c_p, c_node=0.0, c_ex=0.0):
     """Drawn C_E for a sigma per update, the inverse of equation 10."""
-    node = _capacitance("c_p", c_p) + _parasitic("c_node", c_node)
-    c_ex = _parasitic("c_ex", c_ex)
-    drawn = node * gaussian_weight(sigma) - c_ex
-    if drawn <= 0:
-        raise EquationError(f"c_ex ({c_ex!r}) alone exceeds the exchange capacitance that sigma {sigma!r} needs")
-    return drawn
+    node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
+    return _drawn(node * gaussian_weight(sigma), c_ex, f"sigma {sigma!r}")
 
 
 def exchange_for_sigma_after(sigma, updates, c_p, c_node=0.0, c_ex=0.0):
     """Drawn C_E for a sigma after a number of updates, the inverse of equation 11."""
-    sigma = _positive("sigma", sigma)
+    sigma = _positive("sigma", sigma, single=True)
     updates = check_updates(updates, least=1)
     needed = sigma ** 2 / (2 * updates)
     if needed >= 0.25:

@@ -2,6 +2,8 @@ import numbers
 
 import numpy as np
 
+from dampix import values
+
 # These measurements take their own logarithm and never call dampix.equations, so that an error
 # planted in the engine's sigma functions cannot cancel in a prediction check.
 
@@ -11,29 +13,13 @@ class KernelError(ValueError):
 
 
 def _number(name, value):
-    if isinstance(value, (bool, np.bool_, str, bytes)):
-        raise KernelError(f"{name} must be a number, got {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise KernelError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(number):
-        raise KernelError(f"{name} must be finite, got {value!r}")
-    return number
+    return values.real(name, value, KernelError)
 
 
 def _grid(name, value, dimensions=None):
-    if isinstance(value, (str, bytes)):
-        raise KernelError(f"{name} must be an array of voltages, got {value!r}")
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise KernelError(f"{name} must be an array of voltages") from None
-    if array.size == 0 or array.ndim == 0 or (dimensions and array.ndim != dimensions):
-        kind = f"{dimensions}-D array" if dimensions else "array"
-        raise KernelError(f"{name} must be a non-empty {kind}, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise KernelError(f"{name} holds a value that is not finite")
+    array = values.real_array(name, value, KernelError)
+    if array.ndim == 0 or (dimensions and array.ndim != dimensions):
+        raise KernelError(f"{name} must be a {dimensions or 'one or more'}-D array, got shape {array.shape}")
     return array
 
 
@@ -51,8 +37,11 @@ def second_moment(kernel, baseline=0.0):
     row, col = np.indices(weights.shape)
     row_mean = np.sum(weights * row) / total
     col_mean = np.sum(weights * col) / total
-    return (float(np.sum(weights * (row - row_mean) ** 2) / total),
-            float(np.sum(weights * (col - col_mean) ** 2) / total))
+    variances = (float(np.sum(weights * (row - row_mean) ** 2) / total),
+                 float(np.sum(weights * (col - col_mean) ** 2) / total))
+    if min(variances) < 0:
+        raise KernelError(f"weights below the baseline give a negative variance {variances}")
+    return variances
 
 
 def weight_ratio(kernel, centre, baseline=0.0):
@@ -68,8 +57,8 @@ def weight_ratio(kernel, centre, baseline=0.0):
     if not (1 <= row < rows - 1 and 1 <= col < cols - 1):
         raise KernelError(f"centre {centre} must have four neighbours inside a {rows}x{cols} kernel")
     neighbours = (weights[row - 1, col] + weights[row + 1, col] + weights[row, col - 1] + weights[row, col + 1]) / 4
-    if not neighbours > 0:
-        raise KernelError(f"the neighbours of {centre} carry no weight")
+    if not neighbours > 0 or not weights[row, col] > 0:
+        raise KernelError(f"the centre {centre} or its neighbours carry no weight")
     return float(weights[row, col] / neighbours)
 
 

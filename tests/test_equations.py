@@ -213,3 +213,43 @@ def test_equation_14_rejects_garbled_pairs():
         eq.diffusion_update_unequal(1.0, C_P, [(0.0, C_E), (0.0,)])
     with pytest.raises(eq.EquationError, match=r"neighbours\[0\] capacitance"):
         eq.diffusion_update_unequal(1.0, C_P, [(0.0, 0.0)])
+
+
+# PROBED INPUTS
+
+@pytest.mark.parametrize("bad", [["7.5"], [7.5, "1"], [[1.0], [1.0, 2.0]], 10 ** 400, 1 + 2j, [True]])
+def test_garbled_values_are_named(bad):
+    with pytest.raises(eq.EquationError, match="c_p"):
+        eq.alpha(bad, C_E)
+
+
+def test_floating_point_overflow_is_an_error():
+    with pytest.raises(eq.EquationError, match="floating-point"):
+        eq.alpha(1e308, 1e308)
+    with pytest.raises(eq.EquationError, match="floating-point"):
+        eq.sigma_per_update(1e300, 1e-300)
+    assert eq.sigma_per_update(1e150, 1e-150) == pytest.approx((2 * math.log(1e300)) ** -0.5)
+
+
+def test_tiny_sigma_gives_no_exchange_capacitance():
+    assert eq.gaussian_weight(1e-170) == 0.0
+    with pytest.raises(eq.EquationError, match="sigma"):
+        eq.exchange_for_sigma_per_update(1e-170, C_P)
+
+
+def test_single_value_functions_reject_arrays():
+    with pytest.raises(eq.EquationError, match="c_e"):
+        eq.sigma_per_update(C_P, [C_E, C_E])
+    with pytest.raises(eq.EquationError, match="c_p"):
+        eq.exchange_for_alpha(0.087, [C_P, C_P])
+    with pytest.raises(eq.EquationError, match="c_p"):
+        eq.sigma_after(1, [C_P, C_P], C_E)
+    with pytest.raises(eq.EquationError, match="sigma"):
+        eq.gaussian_weight([0.5, 0.6])
+
+
+def test_neighbours_that_are_no_list_are_named():
+    with pytest.raises(eq.EquationError, match="neighbours"):
+        eq.diffusion_update(1.0, 5, C_P, C_E)
+    with pytest.raises(eq.EquationError, match="neighbours"):
+        eq.diffusion_update_unequal(1.0, C_P, 5)

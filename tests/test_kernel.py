@@ -107,3 +107,21 @@ def test_garbled_kernels_fail():
         kernel.second_moment(np.ones(3))
     with pytest.raises(kernel.KernelError, match="baseline"):
         kernel.second_moment(good, baseline="x")
+
+
+# PROBED INPUTS
+
+def test_weights_below_baseline_fail():
+    with pytest.raises(kernel.KernelError, match="negative variance"):
+        kernel.second_moment([[0.0, 4.0, 0.0]], baseline=1.0)
+    with pytest.raises(kernel.KernelError, match="weight"):
+        kernel.weight_ratio([[0, 1, 0], [1, -1, 1], [0, 1, 0]], (1, 1))
+
+
+def test_strings_inside_lists_fail():
+    with pytest.raises(kernel.KernelError, match="kernel"):
+        kernel.second_moment([["0", "1", "0"]])
+    with pytest.raises(kernel.KernelError, match="simulated"):
+        kernel.largest_error([["1"]], [["0"]])
+    with pytest.raises(kernel.KernelError, match="ratio"):
+        kernel.sigma_from_ratio(10 ** 400)

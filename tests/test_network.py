@@ -206,5 +206,61 @@ def test_bad_run_inputs_are_named():
         nw.step(4, 4, "diagonal")
     with pytest.raises(nw.NetworkError, match="cycles"):
         nw.updates_for(1.5)
-    with pytest.raises(nw.NetworkError, match="outside"):
+    with pytest.raises(nw.NetworkError, match="row"):
         nw.impulse(4, 4, 4, 0)
+
+
+# PROBED INPUTS
+
+def test_impulse_and_step_check_their_arguments():
+    with pytest.raises(nw.NetworkError, match="row"):
+        nw.impulse(4, 4, True, 1)
+    with pytest.raises(nw.NetworkError, match="col"):
+        nw.impulse(4, 4, 1, 1.0)
+    with pytest.raises(nw.NetworkError, match="height"):
+        nw.impulse(4, 4, 1, 1, height=np.nan)
+    with pytest.raises(nw.NetworkError, match="high"):
+        nw.step(4, 4, "rows", high="150")
+    with pytest.raises(nw.NetworkError, match="cols"):
+        nw.step(4, 0, "rows")
+    with pytest.raises(nw.NetworkError, match="columns"):
+        nw.step(4, 1, "columns")
+    assert nw.step(4, 2, "columns").tolist()[0] == [0, 1]
+
+
+@pytest.mark.parametrize("c_p", [[["7.5", "7.5"]], [[1.0, 2.0], [3.0]]])
+def test_garbled_capacitors_fail(c_p):
+    with pytest.raises(nw.NetworkError, match="c_p"):
+        nw.Network(c_p, 1.0)
+
+
+def test_overflowing_capacitors_fail():
+    with pytest.raises(nw.NetworkError, match="floating-point"):
+        nw.Network([[1e308, 1e308]], 1e308)
+
+
+def test_phase_checks_voltage_shapes():
+    network = nw.Network.uniform(2, 3, RATIO, 1.0)
+    with pytest.raises(nw.NetworkError, match="node_voltages"):
+        network.phase(np.zeros((3, 2)), np.zeros((4, 2, 3)), "phi2")
+    with pytest.raises(nw.NetworkError, match="exchange_voltages"):
+        network.phase(np.zeros((2, 3)), np.zeros((2, 3)), "phi1")
+    with pytest.raises(nw.NetworkError, match="initial"):
+        network.run([["1", "0", "0"], ["0", "0", "0"]], 2)
+
+
+def test_update_count_is_bounded():
+    assert nw.updates_for(nw.MOST_UPDATES // 2) == nw.MOST_UPDATES
+    with pytest.raises(nw.NetworkError, match="cycles"):
+        nw.updates_for(nw.MOST_UPDATES // 2 + 1)
+    with pytest.raises(nw.NetworkError, match="updates"):
+        nw.Network.uniform(1, 1, RATIO, 1.0).run(np.ones((1, 1)), nw.MOST_UPDATES + 1)
+    with pytest.raises(nw.NetworkError, match="rows"):
+        nw.Network.uniform(10 ** 400, 1, RATIO, 1.0)
+
+
+def test_cycle_ends_need_a_whole_cycle():
+    assert nw.cycle_ends(np.zeros((3, 2, 2))).shape == (1, 2, 2)
+    for bad in (np.zeros((2, 2, 2)), 0.0, None, "abc", []):
+        with pytest.raises(nw.NetworkError, match="trace"):
+            nw.cycle_ends(bad)
