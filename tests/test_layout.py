@@ -33,3 +33,32 @@ def test_width_off_the_grid_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(gain_stage, "DEVICES", devices)
     with pytest.raises((build.LayoutError, ValueError)):
         build.build_all(tmp_path)
+
+
+def test_klayout_runs_get_their_own_temporary_folder(tmp_path, monkeypatch):
+    # signoff builds its faults in parallel, and the kit's PCell library writes fixed file names
+    # into the temporary folder
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        raise build.LayoutError("stopped after the call")
+
+    monkeypatch.setattr(build.subprocess, "run", fake_run)
+    for folder in ("first", "second"):
+        (tmp_path / folder).mkdir()
+        with pytest.raises(build.LayoutError, match="stopped"):
+            build.device_library(tmp_path / folder)
+    assert len(set(seen)) == 2
+    assert all("dampix-klayout-" in folder for folder in seen)
+
+
+def test_klayout_failure_quotes_its_log(tmp_path, monkeypatch):
+    class Failed:
+        returncode = 1
+        stdout = "ERROR: something in the PCell library\n"
+        stderr = "devices: the PCell library SG13_dev is not loaded\n"
+
+    monkeypatch.setattr(build.subprocess, "run", lambda *arguments, **options: Failed())
+    with pytest.raises(build.LayoutError, match="SG13_dev is not loaded"):
+        build.device_library(tmp_path)

@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from dampix.layout import gain
@@ -31,13 +32,17 @@ def device_library(folder):
     sizes.write_text(json.dumps(gain.variants(), indent=1) + "\n")
     out.unlink(missing_ok=True)
 
-    environment = os.environ | {"KLAYOUT_PATH": str(klayout_path())}
-    command = [executable, "-zz", "-r", str(SCRIPT), "-rd", f"out={out}", "-rd", f"sizes={sizes}"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and deletes them after loading, so parallel runs that share one folder break each other.
+    with tempfile.TemporaryDirectory(prefix="dampix-klayout-") as private:
+        environment = os.environ | {"KLAYOUT_PATH": str(klayout_path()), "TMPDIR": private}
+        command = [executable, "-zz", "-r", str(SCRIPT), "-rd", f"out={out}", "-rd", f"sizes={sizes}"]
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
     log = folder / "dampix_devices.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise LayoutError(f"klayout failed with exit code {result.returncode}; see {log}")
+        tail = "\n".join(log.read_text().splitlines()[-8:])
+        raise LayoutError(f"klayout failed with exit code {result.returncode}; see {log}, which ends\n{tail}")
     if not out.is_file() or out.stat().st_size == 0:
         raise LayoutError(f"klayout wrote no {out}; see {log}")
     return out
