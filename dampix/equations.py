@@ -3,6 +3,7 @@
 # and sigma but never the CDS gain.
 
 import math
+
 import numpy as np
 
 from dampix import values
@@ -192,16 +193,9 @@ def sigma_per_update(c_p, c_e, c_node=0.0, c_ex=0.0):
 def sigma_after(updates, c_p, c_e, c_node=0.0, c_ex=0.0):
     """Equation 11, the variance reading: each update adds 2 alpha per axis."""
     updates = check_updates(updates)
-    for name, value in (("c_p", c_p), ("c_e", c_e), ("c_node", c_node), ("c_ex", c_ex)):
-        _number(name, value, single=True)
-    return math.sqrt(2 * updates * alpha(c_p, c_e, c_node, c_ex))
-
-
-def exchange_for_alpha(alpha_value, c_p, c_node=0.0, c_ex=0.0):
-    """Drawn C_E that gives alpha once the parasitics are added."""
-    alpha_value = check_alpha(alpha_value)
+    exchange = _capacitance("c_e", c_e, True) + _parasitic("c_ex", c_ex, True)
     node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
-    return _drawn(alpha_value * node / (1 - 4 * alpha_value), c_ex, f"alpha {alpha_value!r}")
+    return math.sqrt(2 * updates * alpha(node, exchange))
 
 
 def _drawn(needed, c_ex, target):
@@ -214,6 +208,13 @@ def _drawn(needed, c_ex, target):
     return needed - c_ex
 
 
+def exchange_for_alpha(alpha_value, c_p, c_node=0.0, c_ex=0.0):
+    """Drawn C_E that gives alpha once the parasitics are added."""
+    alpha_value = check_alpha(alpha_value)
+    node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
+    return _drawn(alpha_value * node / (1 - 4 * alpha_value), c_ex, f"alpha {alpha_value!r}")
+
+
 def exchange_for_sigma_per_update(sigma, c_p, c_node=0.0, c_ex=0.0):
     """Drawn C_E for a sigma per update, the inverse of equation 10."""
     node = _capacitance("c_p", c_p, True) + _parasitic("c_node", c_node, True)
@@ -224,7 +225,7 @@ def exchange_for_sigma_after(sigma, updates, c_p, c_node=0.0, c_ex=0.0):
     """Drawn C_E for a sigma after a number of updates, the inverse of equation 11."""
     sigma = _positive("sigma", sigma, single=True)
     updates = check_updates(updates, least=1)
-    needed = sigma ** 2 / (2 * updates)
+    needed = sigma * sigma / (2 * updates)
     if needed >= 0.25:
         raise EquationError(f"sigma {sigma!r} needs alpha {needed!r} after {updates} updates, "
                             f"but alpha must stay below 1/4; raise updates")

@@ -126,6 +126,8 @@ class Network:
         return array
 
     def charge(self, node_voltages, exchange_voltages):
+        node_voltages = self._voltages("node_voltages", node_voltages, self.shape)
+        exchange_voltages = self._voltages("exchange_voltages", exchange_voltages, self.exchange.shape)
         return float(np.sum(self.node * node_voltages) + np.sum(self.exchange * exchange_voltages))
 
     def phase(self, node_voltages, exchange_voltages, phase):
