@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -6,9 +7,11 @@ from dampix import render
 
 
 def netlist(arguments):
+    from dampix import gain_stage
+
     try:
         written = render.write_all(arguments.build, arguments.spec)
-    except render.specification.SpecError as error:
+    except (render.specification.SpecError, gain_stage.SizingFileError) as error:
         print(f"netlist: FAIL: {error}")
         return 1
     for path in written:
@@ -29,12 +32,66 @@ def layout(arguments):
     return 0
 
 
+def tables(arguments):
+    from dampix import gmid, runner
+
+    try:
+        written = gmid.build(arguments.out, workers=arguments.workers)
+    except (gmid.GmidError, runner.SimulationError) as error:
+        print(f"tables: FAIL: {error}")
+        return 1
+    index = json.loads(written[-1].read_text())
+    for path in written:
+        print(f"wrote {path}")
+    print(f"tables: {len(index['tables'])} tables in {index['seconds']} s with {index['workers']} workers")
+    return 0
+
+
+def size(arguments):
+    from dampix import gmid, sizing
+
+    try:
+        spec, found = sizing.load_spec_and_tables(arguments.spec, arguments.tables)
+        sized = sizing.size(spec, found)
+    except (sizing.SizingError, gmid.GmidError, render.specification.SpecError) as error:
+        print(f"size: FAIL: {error}")
+        return 1
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(sized, indent=1) + "\n")
+    for line in sizing.summary(sized):
+        print(line)
+    print(f"wrote {out}")
+    return 0
+
+
+def predict(arguments):
+    from dampix import gain_stage, predict as prediction, runner
+
+    corners = arguments.corner.split(",") if arguments.corner != "all" else None
+    try:
+        table = prediction.run(arguments.sizing, Path(arguments.runs), corners, arguments.spec,
+                               samples=arguments.samples)
+    except (prediction.PredictError, gain_stage.SizingFileError, runner.SimulationError,
+            render.specification.SpecError) as error:
+        print(f"predict: FAIL: {error}")
+        return 1
+    for line in prediction.format_rows(table):
+        print(line)
+    missed = [row for row in table if not row["ok"]]
+    if missed:
+        print(f"predict: FAIL: {len(missed)} of {len(table)} predictions missed")
+        return 1
+    print(f"predict: PASS: {len(table)} predictions")
+    return 0
+
+
 def handcalc(arguments):
     from dampix import handcalc as hand
 
     folder = Path(arguments.build) / "runs" / f"handcalc_{arguments.corner}"
     try:
-        result = hand.compare(arguments.corner, folder)
+        result = hand.compare(arguments.corner, folder, arguments.sizing)
         good = hand.agrees(result["dc_gain_db"], result["hand_dc_gain_db"])
     except (hand.HandCalcError, RuntimeError) as error:
         print(f"handcalc: FAIL: {error}")
@@ -76,9 +133,29 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("tables", help="sweep the kit's transistors into gm/ID tables")
+    command.add_argument("--out", default="build/gmid")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the cores)")
+    command.set_defaults(run=tables)
+
+    command = commands.add_parser("size", help="size the design from the specification and the tables")
+    command.add_argument("--spec", default=str(render.specification.DEFAULT))
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--out", default="build/sizing.json")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("predict", help="hold the sizing's predictions against ngspice")
+    command.add_argument("--spec", default=str(render.specification.DEFAULT))
+    command.add_argument("--sizing", default="build/sizing.json")
+    command.add_argument("--runs", default="build/predict")
+    command.add_argument("--corner", default="all", help="all, or corners joined by commas")
+    command.add_argument("--samples", type=int, default=40, help="Monte Carlo seeds, from 1")
+    command.set_defaults(run=predict)
+
     command = commands.add_parser("handcalc", help="hold the gain bench against a hand calculation")
     command.add_argument("--corner", default="tt")
     command.add_argument("--build", default="build")
+    command.add_argument("--sizing", default="build/sizing.json")
     command.set_defaults(run=handcalc)
 
     command = commands.add_parser("check-guard", help="check the guard ring of a cell")

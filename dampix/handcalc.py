@@ -58,18 +58,23 @@ def parse_op(text):
     return op
 
 
-def compare(corner_name, folder):
+def compare(corner_name, folder, sizing_path=gain_stage.DEFAULT_SIZING):
     """Runs the gain bench with operating-point probes and returns the simulated and hand-calculated figures."""
     spec = specification.load()
+    try:
+        sizing = gain_stage.load(sizing_path)
+        devices, _ = gain_stage.from_sizing(sizing)
+    except gain_stage.SizingFileError as error:
+        raise HandCalcError(str(error)) from None
     known = render.corners()
     if corner_name not in known:
         raise HandCalcError(f"unknown corner {corner_name}")
     corner = known[corner_name]
-    probe = [{"name": INSTANCES[role], "model": gain_stage.DEVICES[role]["model"]} for role in INSTANCES]
+    probe = [{"name": INSTANCES[role], "model": devices[role]["model"]} for role in INSTANCES]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dampix_gain.spice").write_text(render.gain_cell())
-    deck = render.gain_bench(spec, corner, ".", own=True, probe=probe)
+    (folder / "dampix_gain.spice").write_text(render.gain_cell(sizing))
+    deck = render.gain_bench(spec, sizing, corner, ".", own=True, probe=probe)
     figures = runner.run(deck, folder, "gain")
     op = parse_op((folder / "gain.out").read_text())
     if "dc_gain_db" not in figures:

@@ -38,32 +38,35 @@ def corners(path=LIMITS):
     return found
 
 
-def gain_cell():
+def gain_cell(sizing):
+    devices, _ = gain_stage.from_sizing(sizing)
     template = ENVIRONMENT.get_template("cells/dampix_gain.spice.j2")
-    return template.render(ports=gain_stage.PORTS, d=dotted(gain_stage.DEVICES))
+    return template.render(ports=gain_stage.PORTS, d=dotted(devices))
 
 
-def gain_bench(spec, corner, cells, own, probe=()):
+def gain_bench(spec, sizing, corner, cells, own, probe=()):
+    _, bias = gain_stage.from_sizing(sizing)
     template = ENVIRONMENT.get_template("benches/gain.sp.j2")
     return template.render(
         corner=corner,
         cells=cells,
         own=own,
         probe=[dotted(device) for device in probe],
-        b=dotted(gain_stage.BIAS_DEVICES),
+        b=dotted(bias),
         bias_ua=spec["gain_stage"]["bias_ua"],
         load_ff=spec["gain_stage"]["load_ff"],
-        c_ff=spec["capacitors"]["c_ff"],
-        cp_tot_ff=spec["capacitors"]["cp_tot_ff"],
+        c_ff=sizing["capacitors"]["c_ff"],
+        cf_ff=sizing["capacitors"]["cf_ff"],
     )
 
 
-def write_all(build, spec_path=specification.DEFAULT):
+def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
     spec = specification.load(spec_path)
     build = Path(build)
+    sizing = gain_stage.load(sizing_path or build / "sizing.json")
     (build / "cells").mkdir(parents=True, exist_ok=True)
     (build / "benches").mkdir(parents=True, exist_ok=True)
     written = [build / "cells" / "dampix_gain.spice", build / "benches" / "gain.sp"]
-    written[0].write_text(gain_cell())
-    written[1].write_text(gain_bench(spec, corners()["tt"], "../cells", own=False))
+    written[0].write_text(gain_cell(sizing))
+    written[1].write_text(gain_bench(spec, sizing, corners()["tt"], "../cells", own=False))
     return written

@@ -51,3 +51,21 @@ def run_many(jobs, workers=None):
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
+
+
+def series(output, names, count):
+    """{name: [values]} of figures that a deck prints once a sample, in order; each name must be
+    printed exactly count times, and a line that names one but holds no number fails."""
+    found = {name: [] for name in names}
+    for line in output.splitlines():
+        name, _, value = line.strip().partition("=")
+        name = name.strip().lower()
+        if name in found:
+            try:
+                found[name].append(float(value))
+            except ValueError:
+                raise SimulationError(f"unparsed line {line.strip()!r}") from None
+    for name, values in found.items():
+        if len(values) != count:
+            raise SimulationError(f"{name} printed {len(values)} times, expected {count}")
+    return found

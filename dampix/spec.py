@@ -1,12 +1,65 @@
+"""The filter-and-readout specification: every key, its unit and the values it may take."""
+
+import math
 import tomllib
 from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parent.parent / "spec" / "dampix_cell.toml"
 
-REQUIRED = {
-    "supply": ["avdd"],
-    "capacitors": ["c_ff", "cp_tot_ff"],
-    "gain_stage": ["bias_ua", "load_ff"],
+
+class Key:
+    """One key: a real number (or a whole one) inside bounds, with its meaning."""
+
+    def __init__(self, about, least=None, most=None, whole=False, least_open=True, most_open=False):
+        self.about = about
+        self.least, self.most = least, most
+        self.whole = whole
+        self.least_open, self.most_open = least_open, most_open
+
+    def check(self, name, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            return f"{name} must be a number, got {value!r}"
+        if self.whole and not isinstance(value, int):
+            return f"{name} must be a whole number, got {value!r}"
+        if not math.isfinite(value):
+            return f"{name} must be finite, got {value!r}"
+        if self.least is not None and (value <= self.least if self.least_open else value < self.least):
+            word = "above" if self.least_open else "at least"
+            return f"{name} must be {word} {self.least:g}, got {value:g}"
+        if self.most is not None and (value >= self.most if self.most_open else value > self.most):
+            word = "below" if self.most_open else "at most"
+            return f"{name} must be {word} {self.most:g}, got {value:g}"
+        return None
+
+
+SCHEMA = {
+    "supply": {
+        "avdd": Key("supply of the cell, V", 1.5, 5.0, least_open=False),
+    },
+    "signal": {
+        "vref": Key("dark level of a state node, V", 0.0),
+        "span": Key("state range above vref that converts to full scale, V", 0.0),
+        "bits": Key("bits of the conversion", 1, 16, whole=True, least_open=False),
+    },
+    "diffusion": {
+        "ce_over_cp": Key("C_E / C_P, which sets sigma per update (equation 10)", 0.0, 0.25, most_open=True),
+        "cycles": Key("diffusion cycles of one filter", 1, 10000, whole=True, least_open=False),
+        "cycle_ns": Key("length of one cycle (phi1 and phi2), ns", 0.0),
+        "nonoverlap_ns": Key("gap between phi1 and phi2, ns", 0.0, least_open=False),
+        "settle_residual": Key("exchange charge left unsettled at the end of a phase, of its step", 0.0, 0.1),
+    },
+    "capacitors": {
+        "cf_ff": Key("C_F = C_P + 4 C_E, the state capacitance of a pixel, fF", 0.0),
+        "cds_gain": Key("CDS gain C / C_F (equation 6)", 0.0, 10.0),
+        "node_parasitic_ff": Key("parasitic of a state node to ground, fF", 0.0, least_open=False),
+    },
+    "gain_stage": {
+        "bias_ua": Key("bias current of the gain stage, uA", 0.0, 100.0),
+        "load_ff": Key("load on the stage output (TSV and register input on cmp), fF", 0.0),
+        "min_gain_db": Key("least DC gain at every corner, dB", 0.0, 200.0),
+        "sigma_vq_mv": Key("largest sigma of the auto-zero level from the stage's own mismatch, mV", 0.0),
+        "trip_v": Key("auto-zero level (input trip voltage) at tt, V", 0.0),
+    },
 }
 
 
@@ -15,6 +68,7 @@ class SpecError(ValueError):
 
 
 def load(path=DEFAULT):
+    """The specification as a dict of sections; every key is required and no other is allowed."""
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"specification {path} not found")
@@ -22,11 +76,40 @@ def load(path=DEFAULT):
         spec = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"specification {path}: {error}") from error
-    for section, keys in REQUIRED.items():
-        for key in keys:
-            value = spec.get(section, {}).get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
-                raise SpecError(f"specification {path}: {section}.{key} is missing or not a number")
-            if value <= 0:
-                raise SpecError(f"specification {path}: {section}.{key} must be positive, got {value}")
+    problems = []
+    for section in spec:
+        if section not in SCHEMA:
+            problems.append(f"unknown section [{section}]; known: {', '.join(SCHEMA)}")
+        elif not isinstance(spec[section], dict):
+            problems.append(f"{section} must be a section")
+    for section, keys in SCHEMA.items():
+        given = spec.get(section, {})
+        if not isinstance(given, dict):
+            continue
+        for key in given:
+            if key not in keys:
+                problems.append(f"unknown key {section}.{key}; known: {', '.join(keys)}")
+        for key, rule in keys.items():
+            name = f"{section}.{key}"
+            if key not in given:
+                problems.append(f"{name} is missing ({rule.about})")
+            elif message := rule.check(name, given[key]):
+                problems.append(message)
+    if not problems:
+        problems += relations(spec)
+    if problems:
+        raise SpecError(f"specification {path}: " + "; ".join(problems))
     return spec
+
+
+def relations(spec):
+    """Bounds that join two keys."""
+    found = []
+    top = spec["signal"]["vref"] + spec["signal"]["span"]
+    if top >= spec["supply"]["avdd"]:
+        found.append(f"signal.vref + signal.span = {top:g} V must stay below supply.avdd")
+    if spec["gain_stage"]["trip_v"] >= spec["supply"]["avdd"]:
+        found.append("gain_stage.trip_v must stay below supply.avdd")
+    if 2 * spec["diffusion"]["nonoverlap_ns"] >= spec["diffusion"]["cycle_ns"] / 2:
+        found.append("diffusion.nonoverlap_ns leaves no phase inside diffusion.cycle_ns")
+    return found

@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from dampix import cli, handcalc, render, runner, spec as specification
+from dampix import cli, gain_stage, handcalc, render, runner, spec as specification
+
+from conftest import HAND_SIZING
 
 
 def symmetric_op(**changes):
@@ -95,24 +97,25 @@ def test_parse_op_garbled_value_fails():
 
 # SIMULATION
 def test_bench_agrees_with_hand_calculation(tmp_path):
-    result = handcalc.compare("tt", tmp_path)
+    result = handcalc.compare("tt", tmp_path, HAND_SIZING)
     assert result["dc_gain_db"] >= 60
     assert handcalc.agrees(result["dc_gain_db"], result["hand_dc_gain_db"])
 
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(handcalc.HandCalcError, match="nokit"):
-        handcalc.compare("nokit", tmp_path)
+        handcalc.compare("nokit", tmp_path, HAND_SIZING)
 
 
 def test_bench_prints_loop_figures(tmp_path):
-    (tmp_path / "dampix_gain.spice").write_text(render.gain_cell())
-    deck = render.gain_bench(specification.load(), render.corners()["tt"], ".", own=True)
+    sizing = gain_stage.load(HAND_SIZING)
+    (tmp_path / "dampix_gain.spice").write_text(render.gain_cell(sizing))
+    deck = render.gain_bench(specification.load(), sizing, render.corners()["tt"], ".", own=True)
     figures = runner.run(deck, tmp_path, "gain")
     assert figures["loop_gain_db"] < figures["dc_gain_db"]
     assert 45 < figures["phase_margin_deg"] < 135
 
 
 def test_handcalc_command(capsys, tmp_path):
-    assert cli.main(["handcalc", "--build", str(tmp_path)]) == 0
+    assert cli.main(["handcalc", "--build", str(tmp_path), "--sizing", str(HAND_SIZING)]) == 0
     assert "handcalc: PASS" in capsys.readouterr().out

@@ -2,6 +2,8 @@ import pytest
 
 from dampix import spec
 
+GOOD = spec.DEFAULT.read_text()
+
 
 def write(tmp_path, text):
     path = tmp_path / "spec.toml"
@@ -9,35 +11,63 @@ def write(tmp_path, text):
     return path
 
 
-GOOD = """
-[supply]
-avdd = 3.3
-[capacitors]
-c_ff = 236.0
-cp_tot_ff = 236.0
-[gain_stage]
-bias_ua = 1.0
-load_ff = 50.0
-"""
-
-
 def test_default_specification_loads():
-    assert spec.load()["gain_stage"]["bias_ua"] == 1.0
+    loaded = spec.load()
+    assert loaded["gain_stage"]["bias_ua"] == 1.0
+    assert set(loaded) == set(spec.SCHEMA)
 
 
 def test_small_positive_value_passes(tmp_path):
     assert spec.load(write(tmp_path, GOOD.replace("bias_ua = 1.0", "bias_ua = 1e-6")))
 
 
-@pytest.mark.parametrize("value", ["0", "-1.0", "true", '"1.0"'])
+@pytest.mark.parametrize("value", ["0", "-1.0", "true", '"1.0"', "nan", "inf", "[1.0]"])
 def test_bad_current_fails(tmp_path, value):
     with pytest.raises(spec.SpecError, match="gain_stage.bias_ua"):
         spec.load(write(tmp_path, GOOD.replace("bias_ua = 1.0", f"bias_ua = {value}")))
 
 
-def test_misspelled_key_fails(tmp_path):
-    with pytest.raises(spec.SpecError, match="capacitors.c_ff"):
-        spec.load(write(tmp_path, GOOD.replace("c_ff = 236.0", "cff = 236.0")))
+def test_current_just_past_its_bound(tmp_path):
+    assert spec.load(write(tmp_path, GOOD.replace("bias_ua = 1.0", "bias_ua = 99.99")))
+    with pytest.raises(spec.SpecError, match="gain_stage.bias_ua must be at most 100"):
+        spec.load(write(tmp_path, GOOD.replace("bias_ua = 1.0", "bias_ua = 100.01")))
+
+
+def test_misspelled_key_fails_and_names_both(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"unknown key gain_stage.bias_uaa.*gain_stage.bias_ua is missing"):
+        spec.load(write(tmp_path, GOOD.replace("bias_ua = 1.0", "bias_uaa = 1.0")))
+
+
+def test_unknown_section_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"unknown section \[gain\]"):
+        spec.load(write(tmp_path, GOOD + "\n[gain]\nbias_ua = 1.0\n"))
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="diffusion.settle_residual is missing"):
+        spec.load(write(tmp_path, GOOD.replace("settle_residual = 1e-4", "")))
+
+
+def test_whole_number_key_refuses_a_fraction(tmp_path):
+    with pytest.raises(spec.SpecError, match="signal.bits must be a whole number"):
+        spec.load(write(tmp_path, GOOD.replace("bits = 8", "bits = 8.5")))
+
+
+def test_zero_parasitic_is_allowed_and_a_negative_one_is_not(tmp_path):
+    assert spec.load(write(tmp_path, GOOD.replace("node_parasitic_ff = 6.0", "node_parasitic_ff = 0.0")))
+    with pytest.raises(spec.SpecError, match="capacitors.node_parasitic_ff must be at least 0"):
+        spec.load(write(tmp_path, GOOD.replace("node_parasitic_ff = 6.0", "node_parasitic_ff = -0.1")))
+
+
+def test_state_range_above_the_supply_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="signal.vref \\+ signal.span"):
+        spec.load(write(tmp_path, GOOD.replace("span = 1.0", "span = 2.8")))
+
+
+def test_nonoverlap_that_leaves_no_phase_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="diffusion.nonoverlap_ns"):
+        spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 2.0", "nonoverlap_ns = 22.5")))
+    assert spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 2.0", "nonoverlap_ns = 22.4")))
 
 
 def test_missing_file_fails(tmp_path):
@@ -50,9 +80,9 @@ def test_garbled_file_fails(tmp_path):
         spec.load(write(tmp_path, GOOD + "\n[gain_stage\n"))
 
 
-def test_netlist_command_fails_on_bad_specification(tmp_path, capsys):
+def test_netlist_command_fails_on_bad_specification(tmp_path, capsys, hand_build):
     from dampix import cli
 
     bad = write(tmp_path, GOOD.replace("load_ff = 50.0", "load_ff = -50.0"))
-    assert cli.main(["netlist", "--build", str(tmp_path / "build"), "--spec", str(bad)]) == 1
+    assert cli.main(["netlist", "--build", str(hand_build), "--spec", str(bad)]) == 1
     assert "gain_stage.load_ff" in capsys.readouterr().out

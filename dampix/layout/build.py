@@ -5,6 +5,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from dampix import gain_stage
 from dampix.layout import gain
 
 SCRIPT = Path(__file__).resolve().parent / "devices.py"
@@ -22,14 +23,14 @@ def klayout_path():
     return found
 
 
-def device_library(folder):
-    """Write the device library with KLayout, which alone runs the kit's PCells."""
+def device_library(folder, sized):
+    """Write the device library of {role: device} with KLayout, which alone runs the kit's PCells."""
     executable = shutil.which("klayout")
     if executable is None:
         raise LayoutError("klayout is not on PATH")
     sizes = folder / "dampix_devices.json"
     out = folder / "dampix_devices.gds"
-    sizes.write_text(json.dumps(gain.variants(), indent=1) + "\n")
+    sizes.write_text(json.dumps(gain.variants(sized), indent=1) + "\n")
     out.unlink(missing_ok=True)
 
     # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
@@ -48,8 +49,14 @@ def device_library(folder):
     return out
 
 
-def build_all(build: Path) -> list[Path]:
-    folder = Path(build) / "gds"
+def build_all(build: Path, sizing_path=None) -> list[Path]:
+    """The device library and the stage's layout, from the sizing (build/sizing.json by default)."""
+    build = Path(build)
+    try:
+        sized, _ = gain_stage.from_sizing(gain_stage.load(sizing_path or build / "sizing.json"))
+    except gain_stage.SizingFileError as error:
+        raise LayoutError(str(error)) from None
+    folder = build / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    devices = device_library(folder)
-    return [devices, gain.build(devices, folder / "dampix_gain.gds")]
+    devices = device_library(folder, sized)
+    return [devices, gain.build(devices, folder / "dampix_gain.gds", sized)]

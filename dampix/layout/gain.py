@@ -3,8 +3,6 @@ from pathlib import Path
 
 import gdstk
 
-from dampix import gain_stage
-
 TOP = "dampix_gain"
 
 # LAYERS
@@ -57,15 +55,15 @@ def on_fingers(w, ng):
     return abs(hundredths - round(hundredths)) < 1e-6
 
 
-def devices():
-    """{role: cell name} for the four transistors."""
-    return {role: cell_name(PCELLS[device["model"]], device["w"], device["l"]) for role, device in gain_stage.DEVICES.items()}
+def devices(sized):
+    """{role: cell name} for the four transistors of {role: device}."""
+    return {role: cell_name(PCELLS[device["model"]], device["w"], device["l"]) for role, device in sized.items()}
 
 
-def variants():
-    """{cell name: {"pcell", "parameters"}} for the device library."""
+def variants(sized):
+    """{cell name: {"pcell", "parameters"}} for the device library of {role: device}."""
     found = {}
-    for role, device in gain_stage.DEVICES.items():
+    for role, device in sized.items():
         if device["model"] not in PCELLS:
             raise ValueError(f"{role}: no layout for the model {device['model']}")
         if not on_fingers(device["w"], 1) or not on_fingers(device["l"], 1):
@@ -254,10 +252,10 @@ def to_origin(cell):
 
 
 # FLOORPLAN
-def build(devices_path, out_path):
+def build(devices_path, out_path, sized):
     library = gdstk.read_gds(str(devices_path))
     cells = {cell.name: cell for cell in library.cells}
-    names = devices()
+    names = devices(sized)
     taps = {cell_name(pcell, tile, tile) for pcell, tile in TAPS.items()}
     missing = sorted(set(names.values()) - set(cells) | taps - set(cells))
     if missing:

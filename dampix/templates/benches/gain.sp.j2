@@ -29,13 +29,13 @@ Cac in drive 1
 Vac drive 0 dc 0 ac 1
 
 * CDS WRITE LOOP
-* C from the follower output (AC ground), C_P,tot as feedback. The loop is broken at the gate
+* C from the follower output (AC ground), C_F as feedback. The loop is broken at the gate
 * with voltage and then current injection, because the gate capacitance is not small against
 * the capacitors, so one injection alone reads the loop gain about 1 dB high near unity gain.
 XCDS gate cmp vbp vcp vcn avdd_cds 0 dampix_gain
 Cload_cds cmp 0 {{ load_ff }}f
 Ccds ret 0 {{ c_ff }}f
-Cfb cmp ret {{ cp_tot_ff }}f
+Cfb cmp ret {{ cf_ff }}f
 Edc_cds hold_cds 0 cmp 0 1
 Rdc_cds hold_cds ret 1e15
 Vprobe ret inject 0

@@ -7,9 +7,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from dampix import render, runner
+from dampix import gain_stage, render, runner
 
 HERE = Path(__file__).resolve().parent
+HAND_SIZING = HERE.parent / "hand_sizing.json"
 LSB_MV = 1000.0 / 256
 SAMPLES = 40
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -38,7 +39,8 @@ def prepare(folder, deck, corner, section):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(HERE / deck, folder / deck)
-    (folder / "dampix_gain.spice").write_text(render.gain_cell())
+    # the review ran on the hand-sized stage, which these cases keep
+    (folder / "dampix_gain.spice").write_text(render.gain_cell(gain_stage.load(HAND_SIZING)))
     (folder / "corner.spi").write_text(
         f".lib cornerMOShv.lib {section}\n.temp {corner.temp}\n.param vdd={corner.vdd}\n"
     )

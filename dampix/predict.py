@@ -1,0 +1,167 @@
+"""Holds the sizing's predictions against ngspice on the schematic.
+
+| Figure | Held against | Tolerance |
+| --- | --- | --- |
+| gain-stage DC gain, each corner | the gain bench, open loop | 3 dB |
+| input trip voltage (auto-zero level), each corner | .op of the auto-zeroed stage | 30 mV |
+| exchange-switch on-resistance, each corner | .op of the switch | 25 % of the simulated value |
+| sigma of V_Q | 40-seed Monte Carlo at tt: two stages on shared bias lines, sigma of the difference / sqrt 2 | 20 % of the simulated value |
+"""
+
+import math
+import statistics
+from pathlib import Path
+
+from dampix import gain_stage, render, runner, spec as specification
+from dampix.render import dotted
+
+SAMPLES = 40
+SWITCH_VDS = 0.01
+TOLERANCES = {
+    # figure: (kind, tolerance, unit)
+    "dc_gain_db": ("absolute", 3.0, "dB"),
+    "trip_v": ("absolute", 0.030, "V"),
+    "ron_ohm": ("relative", 0.25, "ohm"),
+    "sigma_vq_mv": ("relative", 0.20, "mV"),
+}
+
+
+class PredictError(ValueError):
+    pass
+
+
+def judge(figure, predicted, simulated):
+    """(difference, within tolerance) of a prediction against its simulation. An absolute
+    tolerance compares the difference, a relative one the difference over the simulated value."""
+    if figure not in TOLERANCES:
+        raise PredictError(f"no tolerance for {figure}")
+    for name, value in (("predicted", predicted), ("simulated", simulated)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PredictError(f"{figure}: {name} value is not a number: {value!r}")
+    kind, tolerance, _ = TOLERANCES[figure]
+    difference = predicted - simulated
+    if kind == "relative":
+        if simulated == 0:
+            raise PredictError(f"{figure}: a relative tolerance needs a simulated value other than 0")
+        difference = difference / abs(simulated)
+    return difference, abs(difference) <= tolerance
+
+
+def _predicted(sizing, *keys):
+    value = sizing
+    for key in keys:
+        try:
+            value = value[key]
+        except (KeyError, TypeError):
+            raise PredictError(f"the sizing has no prediction {'.'.join(keys)}") from None
+    return value
+
+
+def op_deck(spec, sizing, corner):
+    _, bias = gain_stage.from_sizing(sizing)
+    switch = _predicted(sizing, "exchange_switch")
+    node_v = _predicted(sizing, "exchange_switch", "predicted", "at", "node_v")
+    template = render.ENVIRONMENT.get_template("benches/predict_op.sp.j2")
+    return template.render(corner=corner, b=dotted(bias), bias_ua=spec["gain_stage"]["bias_ua"],
+                           sw=dotted({key: switch[key] for key in ("model", "w", "l")}), node_v=node_v,
+                           vds=SWITCH_VDS)
+
+
+def mc_deck(spec, sizing, corner, samples=SAMPLES):
+    _, bias = gain_stage.from_sizing(sizing)
+    template = render.ENVIRONMENT.get_template("benches/predict_mc.sp.j2")
+    return template.render(corner=corner, b=dotted(bias), bias_ua=spec["gain_stage"]["bias_ua"], samples=samples)
+
+
+def sigma_from_pairs(differences):
+    """Sigma of one stage from the differences of pairs of stages (mV)."""
+    if len(differences) < 2:
+        raise PredictError(f"a sigma needs two samples at least, got {len(differences)}")
+    return statistics.stdev(differences) / math.sqrt(2)
+
+
+def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
+    """{(figure, corner): simulated value} from the benches, each run in its own folder."""
+    runs = Path(runs)
+    cell = render.gain_cell(sizing)
+    jobs, keys = [], []
+    for name, corner in corners.items():
+        for bench, deck in (("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
+                            ("op", op_deck(spec, sizing, corner))):
+            folder = runs / f"{bench}-{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "dampix_gain.spice").write_text(cell)
+            jobs.append((deck, folder, bench))
+            keys.append((bench, name))
+    mc_folder = runs / "mc-tt"
+    mc_folder.mkdir(parents=True, exist_ok=True)
+    (mc_folder / "dampix_gain.spice").write_text(cell)
+    jobs.append((mc_deck(spec, sizing, corners["tt"], samples), mc_folder, "mc"))
+    keys.append(("mc", "tt"))
+
+    found = {}
+    for (bench, name), figures, job in zip(keys, runner.run_many(jobs, workers), jobs):
+        if bench == "gain":
+            found[("dc_gain_db", name)] = _figure(figures, "dc_gain_db", job)
+        elif bench == "op":
+            found[("trip_v", name)] = _figure(figures, "trip_v", job)
+            found[("ron_ohm", name)] = _figure(figures, "ron_ohm", job)
+        else:
+            output = (Path(job[1]) / "mc.out").read_text()
+            series = runner.series(output, ["vq_difference_mv"], samples)
+            found[("sigma_vq_mv", name)] = sigma_from_pairs(series["vq_difference_mv"])
+    return found
+
+
+def _figure(figures, name, job):
+    if name not in figures:
+        raise PredictError(f"{Path(job[1]) / job[2]}.sp printed no {name}")
+    return figures[name]
+
+
+def predictions(sizing, corners):
+    found = {}
+    for name in corners:
+        found[("dc_gain_db", name)] = _predicted(sizing, "gain_stage", "predicted", "dc_gain_db", name)
+        found[("trip_v", name)] = _predicted(sizing, "gain_stage", "predicted", "trip_v", name)
+        found[("ron_ohm", name)] = _predicted(sizing, "exchange_switch", "predicted", "ron_ohm", name)
+    found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
+    return found
+
+
+def rows(predicted, simulated):
+    table = []
+    for key, value in predicted.items():
+        if key not in simulated:
+            raise PredictError(f"no simulation of {key[0]} at {key[1]}")
+        difference, good = judge(key[0], value, simulated[key])
+        table.append({"figure": key[0], "corner": key[1], "predicted": value, "simulated": simulated[key],
+                      "difference": difference, "ok": good})
+    return table
+
+
+def format_rows(table):
+    lines = [f"{'figure':14} {'corner':8} {'predicted':>11} {'simulated':>11} {'difference':>12} {'tolerance':>10}  verdict"]
+    for row in table:
+        kind, tolerance, unit = TOLERANCES[row["figure"]]
+        if kind == "relative":
+            difference, allowed = f"{100 * row['difference']:+.1f} %", f"{100 * tolerance:g} %"
+        else:
+            difference, allowed = f"{row['difference']:+.4g} {unit}", f"{tolerance:g} {unit}"
+        lines.append(f"{row['figure']:14} {row['corner']:8} {row['predicted']:11.5g} {row['simulated']:11.5g} "
+                     f"{difference:>12} {allowed:>10}  {'ok' if row['ok'] else 'MISS'}")
+    return lines
+
+
+def run(sizing_path, runs, corner_names=None, spec_path=specification.DEFAULT, workers=None, samples=SAMPLES):
+    spec = specification.load(spec_path)
+    sizing = gain_stage.load(sizing_path)
+    known = render.corners()
+    corner_names = corner_names or list(known)
+    unknown = [name for name in corner_names if name not in known]
+    if unknown:
+        raise PredictError(f"unknown corner {', '.join(unknown)}")
+    if "tt" not in corner_names:
+        corner_names = ["tt"] + corner_names  # the Monte Carlo runs at tt
+    corners = {name: known[name] for name in corner_names}
+    return rows(predictions(sizing, corners), simulate(spec, sizing, runs, corners, samples, workers))

@@ -1,0 +1,510 @@
+"""Sizing of the gain stage, the exchange switch and the auto-zero switch.
+
+`size()` turns the specification and the gm/ID tables into one sized design. Every sized part
+carries the figures that it is predicted to give; `dampix predict` holds them against ngspice.
+
+The gain stage is a cascoded common-source stage: NMOS input and cascode, PMOS cascode and source.
+Its auto-zero level V_Q is the input's gate voltage at the bias current. The steps:
+
+1. The PMOS source is as long as one finger may be, because its threshold mismatch reaches the
+   input through g_m,p / g_m,n, which in strong inversion falls with length alone. Its width is the
+   narrowest of the table's widths whose sigma of V_Q lies within 2 % of the least. The kit's
+   width mismatch (3 nm whatever the width) makes a narrow source cost more than its threshold.
+2. The input's area follows from its threshold mismatch and what sigma of V_Q the source leaves;
+   its aspect from the trip voltage at tt. The two are found together, because g_m,n moves with both.
+3. The cascodes take the widths of the devices below them, and the shortest length of the tables
+   that gives the least DC gain at every corner. The bench's bias diodes are sized for each length:
+   vcn puts the input's drain at half of V_Q, vcp leaves the source 0.2 V above its overdrive.
+"""
+
+import math
+
+from dampix import equations, gmid, handcalc, spec as specification
+
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+FINGER_MAX = 10.0  # the largest finger width and length, um: the tables' range, one finger a device
+STEP = 0.01  # drawn sizes in 10 nm steps
+MID_FRACTION = 0.5  # input drain at this fraction of V_Q at tt
+SOURCE_MARGIN_V = 0.2  # source drain-source voltage above its overdrive at tt
+LEAST_OVERDRIVE_V = 0.1  # the overdrive counted for a source in weak inversion
+SOURCE_TIE = 0.02  # source widths within 2 % of the least sigma count as equal; the narrowest wins
+SWITCH_VDS = 0.01  # drain-source voltage of an on-resistance, V
+HELD = {
+    "dc_gain_db": "gain bench, open loop (dampix predict, 3 dB)",
+    "trip_v": "operating point of the auto-zeroed stage (dampix predict, 30 mV)",
+    "sigma_vq_mv": "40-seed Monte Carlo of the auto-zero level (dampix predict, 20 %)",
+    "ron_ohm": "operating point of the switch (dampix predict, 25 %)",
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+def snap(value, least=0.0):
+    """Up to the 10 nm grid, and not below least."""
+    return max(least, math.ceil(round(value / STEP, 6)) * STEP)
+
+
+def device(model, w, l):
+    return {"model": model, "w": round(w, 2), "l": round(l, 2)}
+
+
+# GAIN STAGE
+def bias_voltages(tables, corner, bias, current, vdd):
+    n, p = tables.get(NMOS, corner), tables.get(PMOS, corner)
+    return {
+        "vcn": n.diode_vgs(current, bias["vcn"]["w"], bias["vcn"]["l"]),
+        "vbp": vdd - p.diode_vgs(current, bias["vbp"]["w"], bias["vbp"]["l"]),
+        "vcp": vdd - p.diode_vgs(current, bias["vcp"]["w"], bias["vcp"]["l"]),
+    }
+
+
+def _inside(value, low, high):
+    return min(max(value, low), high)
+
+
+def stage_point(tables, corner, devices, bias, current, vdd):
+    """Node voltages, current and small-signal values of the auto-zeroed stage (input on output).
+
+    Each device's gate voltage at the stage current is read from its table; the four node
+    equations are solved together for V_Q, the input's drain, the source's drain and the current."""
+    from scipy.optimize import root
+
+    n, p = tables.get(NMOS, corner), tables.get(PMOS, corner)
+    d = devices
+    lines = bias_voltages(tables, corner, bias, current, vdd)
+    vds_low, vds_high = 0.01, 3.0
+
+    def residual(x):
+        v_q, v_mid, v_s, log_ratio = x
+        i = current * math.exp(log_ratio)
+        v_mid_c = _inside(v_mid, vds_low, v_q - vds_low)
+        v_s_c = _inside(v_s, vdd - 1.5, vdd - vds_low)
+        return [
+            n.at_current("vgs", i, d["input"]["w"], d["input"]["l"], v_mid_c) - v_q,
+            n.at_current("vgs", i, d["ncascode"]["w"], d["ncascode"]["l"], _inside(v_q - v_mid_c, vds_low, vds_high),
+                         _inside(v_mid_c, 0, 1.5)) - (lines["vcn"] - v_mid),
+            p.at_current("vgs", i, d["source"]["w"], d["source"]["l"], _inside(vdd - v_s_c, vds_low, vds_high))
+            - (vdd - lines["vbp"]),
+            p.at_current("vgs", i, d["pcascode"]["w"], d["pcascode"]["l"], _inside(v_s_c - v_q, vds_low, vds_high),
+                         _inside(vdd - v_s_c, 0, 1.5)) - (v_s - lines["vcp"]),
+        ]
+
+    try:
+        solution = root(residual, [0.7, 0.35, vdd - 0.6, 0.0], method="hybr", options={"xtol": 1e-9})
+    except gmid.GmidError as error:
+        raise SizingError(f"the stage at {corner} leaves its tables: {error}") from None
+    v_q, v_mid, v_s, log_ratio = solution.x
+    if not solution.success or max(abs(value) for value in residual(solution.x)) > 1e-5:
+        raise SizingError(f"the operating point of the stage at {corner} does not converge: {solution.message}")
+    if not (vds_low <= v_mid <= v_q - vds_low and v_q + vds_low <= v_s <= vdd - vds_low):
+        raise SizingError(f"the stage at {corner} has a device out of its range: V_Q {v_q:.3f} V, "
+                          f"input drain {v_mid:.3f} V, source drain {v_s:.3f} V")
+    i = current * math.exp(log_ratio)
+    bias_of = {
+        "input": (n, d["input"], v_mid, 0.0),
+        "ncascode": (n, d["ncascode"], v_q - v_mid, v_mid),
+        "source": (p, d["source"], vdd - v_s, 0.0),
+        "pcascode": (p, d["pcascode"], v_s - v_q, vdd - v_s),
+    }
+    small = {}
+    for role, (table, part, vds, vsb) in bias_of.items():
+        small[role] = {q: table.at_current(q, i, part["w"], part["l"], vds, vsb) for q in ("gm", "gds", "gmb", "vth")}
+        small[role]["vgs"] = table.at_current("vgs", i, part["w"], part["l"], vds, vsb)
+        small[role]["vds"] = vds
+    return {
+        "v_q": v_q, "v_mid": v_mid, "v_s": v_s, "current": i, "lines": lines, "small": small,
+        "dc_gain_db": handcalc.cascode_gain_db(small),
+    }
+
+
+def vq_shares_mv(mismatch, devices, gm_n, gm_p, current):
+    """The parts of sigma of V_Q (mV) from the stage's own input and source, on shared bias lines.
+
+    The input's threshold enters whole and the source's through g_m,p / g_m,n; the current factor
+    of both (mobility and the kit's width and length mismatch) through I / g_m,n."""
+    shares = {}
+    for role, gain in (("input", 1.0), ("source", gm_p / gm_n)):
+        part = devices[role]
+        coefficients = mismatch[part["model"]]
+        area = part["w"] * part["l"]
+        beta = math.hypot(coefficients["a_beta_pct_um"] / 100 / math.sqrt(area),
+                          coefficients["sigma_dw_nm"] * 1e-3 / part["w"],
+                          coefficients["sigma_dl_nm"] * 1e-3 / part["l"])
+        shares[role] = {"vth": gain * coefficients["a_vth_mv_um"] / math.sqrt(area),
+                        "beta": 1000 * current / gm_n * beta}
+    return shares
+
+
+def sigma_vq_mv(mismatch, devices, gm_n, gm_p, current):
+    shares = vq_shares_mv(mismatch, devices, gm_n, gm_p, current)
+    return math.sqrt(sum(part["vth"] ** 2 + part["beta"] ** 2 for part in shares.values()))
+
+
+def size_diode(table, model, current, target, name):
+    """A diode-connected device whose voltage at the current is the target: the narrowest width of
+    the tables that reaches it, with the length found between the least and the longest."""
+    from scipy.optimize import brentq
+
+    l_min = gmid.MODELS[model]["l_min"]
+    for w in gmid.WIDTHS:
+        low, high = table.diode_vgs(current, w, l_min), table.diode_vgs(current, w, FINGER_MAX)
+        if low <= target <= high:
+            length = brentq(lambda l: table.diode_vgs(current, w, l) - target, l_min, FINGER_MAX, xtol=1e-4)
+            return device(model, w, min(snap(length, l_min), FINGER_MAX))
+    raise SizingError(f"no {model} diode of the tables gives {target:.3f} V at {current * 1e6:g} uA for {name}")
+
+
+def size_bias(tables, devices, current, v_q, vdd):
+    """The bench's bias diodes at tt: vbp copies the source, vcn and vcp set the cascodes' sources."""
+    n, p = tables.get(NMOS, "tt"), tables.get(PMOS, "tt")
+    v_mid = MID_FRACTION * v_q
+    v_cn = v_mid + n.at_current("vgs", current, devices["ncascode"]["w"], devices["ncascode"]["l"], v_q - v_mid, v_mid)
+    source = devices["source"]
+    vsg = p.diode_vgs(current, source["w"], source["l"])
+    overdrive = max(vsg - p.at_current("vth", current, source["w"], source["l"], vsg), LEAST_OVERDRIVE_V)
+    v_s = vdd - overdrive - SOURCE_MARGIN_V
+    v_cp = v_s - p.at_current("vgs", current, devices["pcascode"]["w"], devices["pcascode"]["l"], v_s - v_q, vdd - v_s)
+    return {
+        "vbp": dict(source),
+        "vcp": size_diode(p, PMOS, current, vdd - v_cp, "vcp"),
+        "vcn": size_diode(n, NMOS, current, v_cn, "vcn"),
+    }
+
+
+def size_source(tables, mismatch, current, trip_v):
+    """The PMOS source: longest length, and the narrowest table width whose sigma of V_Q, beside an
+    input of the largest area at the trip voltage, lies within SOURCE_TIE of the least."""
+    n, p = tables.get(NMOS, "tt"), tables.get(PMOS, "tt")
+    gm_n = n.at_current("gm", current, FINGER_MAX, FINGER_MAX, MID_FRACTION * trip_v)
+    found = []
+    for w in gmid.WIDTHS:
+        parts = {"input": device(NMOS, FINGER_MAX, FINGER_MAX), "source": device(PMOS, w, FINGER_MAX)}
+        try:
+            vsg = p.diode_vgs(current, w, FINGER_MAX)
+        except gmid.GmidError:
+            continue  # too narrow to carry the current inside the supply
+        gm_p = p.at_current("gm", current, w, FINGER_MAX, vsg)
+        found.append((sigma_vq_mv(mismatch, parts, gm_n, gm_p, current), w))
+    if not found:
+        raise SizingError(f"gain_stage.bias_ua: no PMOS source of {FINGER_MAX:g} um carries {current * 1e6:g} uA")
+    return device(PMOS, narrowest_within(found, SOURCE_TIE), FINGER_MAX)
+
+
+def narrowest_within(found, tie):
+    """The narrowest width of [(sigma, width)] whose sigma lies within tie (a fraction) of the least."""
+    if not found:
+        raise SizingError("no width to choose from")
+    least = min(sigma for sigma, _ in found)
+    return min(w for sigma, w in found if sigma <= least * (1 + tie))
+
+
+def shortest_length(lengths, gains_of, target):
+    """(length, {corner: gain}) of the shortest length whose least gain over the corners reaches the
+    target. gains_of(length) returns {corner: dB}, or None where that length cannot be biased."""
+    best = None
+    for length in sorted(lengths):
+        gains = gains_of(length)
+        if gains is None:
+            continue
+        worst = min(gains.values())
+        if worst >= target:
+            return length, gains
+        if best is None or worst > best[0]:
+            best = (worst, length, min(gains, key=gains.get))
+    reached = (f"the best is {best[0]:.1f} dB at {best[2]}, with cascodes of {best[1]:g} um" if best
+               else "no length can be biased")
+    raise SizingError(f"gain_stage.min_gain_db = {target:g} dB: no cascode length up to {max(lengths):g} um "
+                      f"reaches it at every corner; {reached}")
+
+
+def size_input(tables, mismatch, source, current, spec):
+    """The input: area for sigma_vq_mv, aspect for trip_v, both at tt."""
+    from scipy.optimize import brentq
+
+    target = spec["gain_stage"]["sigma_vq_mv"]
+    trip_v = spec["gain_stage"]["trip_v"]
+    n, p = tables.get(NMOS, "tt"), tables.get(PMOS, "tt")
+    coefficients = mismatch[NMOS]
+    l_min, w_min = gmid.MODELS[NMOS]["l_min"], gmid.MODELS[NMOS]["w_min"]
+    largest = FINGER_MAX * FINGER_MAX
+    vds = MID_FRACTION * trip_v
+    vsg = p.diode_vgs(current, source["w"], source["l"])
+    gm_p = p.at_current("gm", current, source["w"], source["l"], vsg)
+
+    def shape(area, aspect):
+        return math.sqrt(area * aspect), math.sqrt(area / aspect)
+
+    # first guess: the threshold term alone
+    area = coefficients["a_vth_mv_um"] ** 2 / target ** 2
+    if area > largest:
+        raise SizingError(f"gain_stage.sigma_vq_mv = {target:g} mV needs an input of {area:.0f} um2 for its threshold "
+                          f"alone, more than the {largest:.0f} um2 of one finger of {FINGER_MAX:g} um by "
+                          f"{FINGER_MAX:g} um that the cell holds")
+    grown = False  # whether the area came from the offset rather than the first guess
+    for _ in range(50):
+        # the aspect for the trip voltage, with width and length inside the least and largest finger
+        low = max(area / FINGER_MAX ** 2, w_min ** 2 / area)
+        high = min(FINGER_MAX ** 2 / area, area / l_min ** 2)
+
+        def trip(a):
+            w, l = shape(area, a)
+            return n.at_current("vgs", current, w, l, vds) - trip_v
+
+        if low > high or trip(high) > 0 or trip(low) < 0:
+            w_hi, l_hi = shape(area, high)
+            w_lo, l_lo = shape(area, low)
+            reach = (f"an input of {area:.1f} um2 inside one finger of {FINGER_MAX:g} um by {FINGER_MAX:g} um trips "
+                     f"between {trip(high) + trip_v:.3f} V (w {w_hi:.2f} um, l {l_hi:.2f} um) and "
+                     f"{trip(low) + trip_v:.3f} V (w {w_lo:.2f} um, l {l_lo:.2f} um) at tt")
+            if grown:
+                raise SizingError(f"gain_stage.sigma_vq_mv = {target:g} mV needs an input of {area:.1f} um2 at "
+                                  f"gain_stage.trip_v = {trip_v:g} V, but {reach}")
+            raise SizingError(f"gain_stage.trip_v = {trip_v:g} V: {reach}")
+        aspect = brentq(trip, low, high, xtol=1e-6)
+        w, l = shape(area, aspect)
+        gm_n = n.at_current("gm", current, w, l, vds)
+        shares = vq_shares_mv(mismatch, {"input": device(NMOS, w, l), "source": source}, gm_n, gm_p, current)
+        # what the source and the input's width and length mismatch leave for the area terms
+        left = target ** 2 - shares["source"]["vth"] ** 2 - shares["source"]["beta"] ** 2
+        left -= (1000 * current / gm_n * math.hypot(coefficients["sigma_dw_nm"] * 1e-3 / w,
+                                                      coefficients["sigma_dl_nm"] * 1e-3 / l)) ** 2
+        per_area = coefficients["a_vth_mv_um"] ** 2 + (1000 * current / gm_n * coefficients["a_beta_pct_um"] / 100) ** 2
+        needed = per_area / left if left > 0 else math.inf
+        if needed > largest:
+            source_mv = math.hypot(shares["source"]["vth"], shares["source"]["beta"])
+            raise SizingError(
+                f"gain_stage.sigma_vq_mv = {target:g} mV needs an input of "
+                + (f"{needed:.0f} um2" if math.isfinite(needed) else
+                   f"infinite area, since the source alone gives {source_mv:.2f} mV")
+                + f", more than the {largest:.0f} um2 of one finger of {FINGER_MAX:g} um by {FINGER_MAX:g} um"
+                " that the cell holds")
+        if abs(needed - area) < 1e-4 * area:
+            area = needed
+            break
+        area, grown = needed, True
+    else:
+        raise SizingError("the input's area and aspect do not settle in 50 steps")
+    w, l = shape(area, aspect)
+    return device(NMOS, min(snap(w, w_min), FINGER_MAX), min(snap(l, l_min), FINGER_MAX))
+
+
+def size_gain_stage(tables, spec):
+    current = spec["gain_stage"]["bias_ua"] * 1e-6
+    target = spec["gain_stage"]["min_gain_db"]
+    mismatch = tables.mismatch
+    source = size_source(tables, mismatch, current, spec["gain_stage"]["trip_v"])
+    input_device = size_input(tables, mismatch, source, current, spec)
+    corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
+    found = {}
+
+    def gains_of(length):
+        devices = {
+            "input": input_device,
+            "ncascode": device(NMOS, input_device["w"], max(length, gmid.MODELS[NMOS]["l_min"])),
+            "pcascode": device(PMOS, source["w"], max(length, gmid.MODELS[PMOS]["l_min"])),
+            "source": source,
+        }
+        try:
+            bias = size_bias(tables, devices, current, spec["gain_stage"]["trip_v"], corners["tt"].vdd)
+            points = {name: stage_point(tables, name, devices, bias, current, corner.vdd)
+                      for name, corner in corners.items()}
+        except (SizingError, gmid.GmidError):
+            return None
+        found[length] = (devices, bias, points)
+        return {name: point["dc_gain_db"] for name, point in points.items()}
+
+    lengths = sorted(set(gmid.lengths(NMOS)) | set(gmid.lengths(PMOS)))
+    length, _ = shortest_length(lengths, gains_of, target)
+    devices, bias, points = found[length]
+
+    gm_n = points["tt"]["small"]["input"]["gm"]
+    gm_p = points["tt"]["small"]["source"]["gm"]
+    sigma = sigma_vq_mv(mismatch, devices, gm_n, gm_p, current)
+    predicted = {
+        "dc_gain_db": {name: round(point["dc_gain_db"], 2) for name, point in points.items()},
+        "trip_v": {name: round(point["v_q"], 4) for name, point in points.items()},
+        "sigma_vq_mv": round(sigma, 4),
+        "sigma_vq_replica_mv": round(sigma * math.sqrt(1 + 1 / 4), 4),
+        "input_drain_v": {name: round(point["v_mid"], 4) for name, point in points.items()},
+        "source_drain_v": {name: round(point["v_s"], 4) for name, point in points.items()},
+        "current_ua": {name: round(point["current"] * 1e6, 4) for name, point in points.items()},
+        "bias_v": {name: {line: round(value, 4) for line, value in point["lines"].items()}
+                   for name, point in points.items()},
+    }
+    parts = {}
+    tt = points["tt"]["small"]
+    for role, part in devices.items():
+        entry = dict(part)
+        entry["gm_id"] = round(tt[role]["gm"] / points["tt"]["current"], 3)
+        entry["gm_gds"] = round(tt[role]["gm"] / tt[role]["gds"], 1)
+        entry["vds_v"] = round(tt[role]["vds"], 4)
+        parts[role] = entry
+    mm = mismatch
+    parts["input"]["predicted"] = {
+        "sigma_vth_mv": round(mm[NMOS]["a_vth_mv_um"] / math.sqrt(input_device["w"] * input_device["l"]), 4),
+        "why": "area from gain_stage.sigma_vq_mv, aspect from gain_stage.trip_v",
+    }
+    parts["source"]["predicted"] = {
+        "sigma_vth_referred_mv": round(gm_p / gm_n * mm[PMOS]["a_vth_mv_um"] / math.sqrt(source["w"] * source["l"]), 4),
+        "why": "longest length; the narrowest width of the tables within 2 % of the least sigma of V_Q",
+    }
+    for role in ("ncascode", "pcascode"):
+        parts[role]["predicted"] = {"why": "shortest length of the tables with gain_stage.min_gain_db at every corner",
+                                    "dc_gain_db_worst": round(min(predicted["dc_gain_db"].values()), 2)}
+    return {
+        "bias_ua": spec["gain_stage"]["bias_ua"],
+        "devices": parts,
+        "bias_devices": bias,
+        "predicted": predicted,
+        "held_against": {key: HELD[key] for key in ("dc_gain_db", "trip_v", "sigma_vq_mv")},
+    }
+
+
+# SWITCHES
+def switch_ron(table, part, gate_v, node_v):
+    """On-resistance of an NMOS switch between two nodes at node_v, gate at gate_v, bulk on avss."""
+    current = table.at("id", part["w"], part["l"], gate_v - node_v, SWITCH_VDS, node_v)
+    return SWITCH_VDS / current
+
+
+def size_exchange_switch(tables, spec, capacitors):
+    """The narrowest NMOS of least length whose phase settles to diffusion.settle_residual at the top of
+    the state range at every corner, the gate at the corner's supply."""
+    d = spec["diffusion"]
+    phase_ns = d["cycle_ns"] / 2 - d["nonoverlap_ns"]
+    node_v = spec["signal"]["vref"] + spec["signal"]["span"]
+    c_e = capacitors["ce_ff"] * 1e-15
+    l_min, w_min = gmid.MODELS[NMOS]["l_min"], gmid.MODELS[NMOS]["w_min"]
+    corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
+    w = w_min
+    while w <= FINGER_MAX:
+        part = device(NMOS, w, l_min)
+        ron = {name: switch_ron(tables.get(NMOS, name), part, corner.vdd, node_v) for name, corner in corners.items()}
+        residual = {name: math.exp(-phase_ns * 1e-9 / (value * c_e)) for name, value in ron.items()}
+        if max(residual.values()) <= d["settle_residual"]:
+            part["predicted"] = {
+                "ron_ohm": {name: round(value, 1) for name, value in ron.items()},
+                "tau_ns": {name: round(value * c_e * 1e9, 4) for name, value in ron.items()},
+                "settle_residual": {name: float(f"{value:.3g}") for name, value in residual.items()},
+                "at": {"node_v": node_v, "gate_v": "supply of the corner", "phase_ns": phase_ns, "ce_ff": capacitors["ce_ff"]},
+                "why": "narrowest width of least length that settles C_E to diffusion.settle_residual in a phase",
+            }
+            part["held_against"] = {"ron_ohm": HELD["ron_ohm"],
+                                    "settle_residual": "diffusion bench (not built yet)"}
+            return part
+        w = round(w + 0.05, 2)
+    raise SizingError(f"diffusion.settle_residual = {d['settle_residual']:g}: no exchange switch up to "
+                      f"{FINGER_MAX:g} um settles within a phase of {phase_ns:g} ns")
+
+
+def size_autozero_switch(tables, stage):
+    """The auto-zero transmission gate: each half twice the least width, so that its half-width
+    dummy can be drawn, at the least length."""
+    halves = {}
+    v_q = stage["predicted"]["trip_v"]["tt"]
+    vdd = tables.corners["tt"].vdd
+    for model, half in ((NMOS, "nmos"), (PMOS, "pmos")):
+        w_min, l_min = gmid.MODELS[model]["w_min"], gmid.MODELS[model]["l_min"]
+        part = device(model, 2 * w_min, l_min)
+        dummy = device(model, w_min, l_min)
+        table = tables.get(model, "tt")
+        # channel charge at V_Q: NMOS gate at the supply; PMOS gate at avss with its bulk on avdd,
+        # whose threshold only grows with that source-bulk voltage, so it is read at none
+        if model == NMOS:
+            vgs, vsb = vdd - v_q, v_q
+        else:
+            vgs, vsb = v_q, 0.0
+        vth = table.at("vth", part["w"], part["l"], vgs, SWITCH_VDS, vsb)
+        if vgs > vth:
+            cgg = table.at("cgg", part["w"], part["l"], vgs, SWITCH_VDS, vsb)
+            charge_fc = cgg * (vgs - vth) * 1e15
+            state = "on" if model == NMOS else (
+                f"at most this: read with no source-bulk voltage, since its {vdd - v_q:.2f} V lie outside the tables")
+        else:
+            charge_fc = 0.0
+            state = f"off at V_Q: {vgs:.2f} V of gate drive against a threshold of {vth:.2f} V or more"
+        halves[half] = {"switch": part, "dummy": dummy,
+                        "predicted": {"channel_charge_fc": round(charge_fc, 4), "state": state,
+                                      "net_charge_fc_without_mismatch": 0.0}}
+    return {
+        "halves": halves,
+        "why": "twice the least width, so that a dummy of half its width is drawable",
+        "predicted": {"offset_mv_without_mismatch": 0.0,
+                      "note": "the dummy of half width takes back the half of the channel charge that reaches "
+                              "the input; the rest is mismatch and the clock edges"},
+        "held_against": {"offset_mv_without_mismatch": "comparator bench (not built yet)"},
+    }
+
+
+# CAPACITORS
+def size_capacitors(spec):
+    """Drawn values before the parasitic back-annotation, which is not built yet."""
+    c_f = spec["capacitors"]["cf_ff"]
+    ratio = spec["diffusion"]["ce_over_cp"]
+    c_p = c_f / (1 + 4 * ratio)
+    c_e = ratio * c_p
+    c = equations.cds_capacitance(spec["capacitors"]["cds_gain"], c_p, c_e)
+    return {
+        "cf_ff": round(c_f, 3), "cp_ff": round(c_p, 3), "ce_ff": round(c_e, 3), "c_ff": round(c, 3),
+        "predicted": {
+            "cds_gain": round(equations.cds_gain(c, c_p, c_e), 5),
+            "sigma_per_update": round(equations.sigma_per_update(c_p, c_e), 5),
+            "note": "drawn before the extracted parasitics are taken off C_P and C_E, which is not built yet",
+        },
+        "held_against": {"cds_gain": "cds bench (not built yet)", "sigma_per_update": "kernel bench (not built yet)"},
+    }
+
+
+def size(spec, tables):
+    capacitors = size_capacitors(spec)
+    stage = size_gain_stage(tables, spec)
+    return {
+        "generator": "dampix size (dampix.sizing), from the specification and the gm/ID tables",
+        "capacitors": capacitors,
+        "gain_stage": stage,
+        "exchange_switch": size_exchange_switch(tables, spec, capacitors),
+        "autozero_switch": size_autozero_switch(tables, stage),
+    }
+
+
+def load_spec_and_tables(spec_path, tables_folder):
+    from dampix import render
+
+    spec = specification.load(spec_path)
+    tables = gmid.Tables(tables_folder)
+    tables.corners = render.corners()
+    return spec, tables
+
+
+def summary(sized):
+    """Lines that name each sized part with its size and predicted figures."""
+    stage = sized["gain_stage"]
+    predicted = stage["predicted"]
+    lines = [f"{'part':22} {'model':13} {'w um':>6} {'l um':>6}  predicted"]
+    for role, part in stage["devices"].items():
+        lines.append(f"{'gain stage ' + role:22} {part['model']:13} {part['w']:6.2f} {part['l']:6.2f}  "
+                     f"gm/ID {part['gm_id']:.1f}, gm/gds {part['gm_gds']:.0f} at tt")
+    for role, part in stage["bias_devices"].items():
+        lines.append(f"{'bias diode ' + role:22} {part['model']:13} {part['w']:6.2f} {part['l']:6.2f}")
+    switch = sized["exchange_switch"]
+    ron = ", ".join(f"{name} {value / 1e3:.1f}" for name, value in switch["predicted"]["ron_ohm"].items())
+    lines.append(f"{'exchange switch':22} {switch['model']:13} {switch['w']:6.2f} {switch['l']:6.2f}  Ron kohm {ron}")
+    for half, entry in sized["autozero_switch"]["halves"].items():
+        for kind in ("switch", "dummy"):
+            part = entry[kind]
+            lines.append(f"{'az ' + half + ' ' + kind:22} {part['model']:13} {part['w']:6.2f} {part['l']:6.2f}")
+    gains = ", ".join(f"{name} {value:.1f}" for name, value in predicted["dc_gain_db"].items())
+    trips = ", ".join(f"{name} {value:.3f}" for name, value in predicted["trip_v"].items())
+    capacitors = sized["capacitors"]
+    lines += [
+        f"dc gain dB: {gains}",
+        f"trip V: {trips}",
+        f"sigma of V_Q: {predicted['sigma_vq_mv']:.3f} mV ({predicted['sigma_vq_replica_mv']:.3f} mV against a "
+        "replica four times wider)",
+        f"capacitors fF: C {capacitors['c_ff']:g}, C_F {capacitors['cf_ff']:g}, C_P {capacitors['cp_ff']:g}, "
+        f"C_E {capacitors['ce_ff']:g}",
+    ]
+    return lines

@@ -1,0 +1,125 @@
+import math
+
+import pytest
+
+from dampix import cli, predict, runner
+
+
+# TOLERANCES, JUST INSIDE AND JUST PAST, IN BOTH DIRECTIONS
+@pytest.mark.parametrize("figure, base, inside, outside", [
+    ("dc_gain_db", 80.0, 2.99, 3.01),
+    ("trip_v", 0.70, 0.0299, 0.0301),
+])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_absolute_tolerance(figure, base, inside, outside, sense):
+    assert predict.judge(figure, base + sense * inside, base)[1]
+    assert not predict.judge(figure, base + sense * outside, base)[1]
+
+
+@pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("sigma_vq_mv", 0.20)])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_relative_tolerance_is_of_the_simulated_value(figure, tolerance, sense):
+    simulated = 1000.0
+    assert predict.judge(figure, simulated * (1 + sense * (tolerance - 0.001)), simulated)[1]
+    assert not predict.judge(figure, simulated * (1 + sense * (tolerance + 0.001)), simulated)[1]
+
+
+def test_difference_keeps_its_sense():
+    assert predict.judge("dc_gain_db", 82.0, 80.0)[0] == pytest.approx(2.0)
+    assert predict.judge("ron_ohm", 900.0, 1000.0)[0] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "80", None, True])
+def test_garbled_value_fails(value):
+    with pytest.raises(predict.PredictError, match="not a number"):
+        predict.judge("dc_gain_db", value, 80.0)
+    with pytest.raises(predict.PredictError, match="not a number"):
+        predict.judge("dc_gain_db", 80.0, value)
+
+
+def test_unknown_figure_fails():
+    with pytest.raises(predict.PredictError, match="no tolerance"):
+        predict.judge("offset_mv", 1.0, 1.0)
+
+
+def test_relative_against_zero_fails():
+    with pytest.raises(predict.PredictError, match="other than 0"):
+        predict.judge("ron_ohm", 1.0, 0.0)
+
+
+# SIGMA FROM PAIRS
+def test_sigma_from_pairs_by_hand():
+    # differences of -1 and +1 mV: their sample sigma is the root of 2, so one stage has 1 mV
+    assert predict.sigma_from_pairs([-1.0, 1.0]) == pytest.approx(1.0)
+
+
+def test_sigma_from_one_pair_fails():
+    with pytest.raises(predict.PredictError, match="two samples"):
+        predict.sigma_from_pairs([1.0])
+
+
+def test_series_counts_each_sample():
+    text = "seed = 1\nvq_difference_mv = 0.5\nseed = 2\nvq_difference_mv = -0.25\n"
+    assert runner.series(text, ["vq_difference_mv"], 2) == {"vq_difference_mv": [0.5, -0.25]}
+    with pytest.raises(runner.SimulationError, match="printed 2 times, expected 3"):
+        runner.series(text, ["vq_difference_mv"], 3)
+    with pytest.raises(runner.SimulationError, match="unparsed"):
+        runner.series(text.replace("-0.25", "-0.2x5"), ["vq_difference_mv"], 2)
+
+
+# TABLE
+def test_rows_need_every_simulation():
+    with pytest.raises(predict.PredictError, match="no simulation of trip_v at tt"):
+        predict.rows({("trip_v", "tt"): 0.7}, {})
+
+
+def test_rows_mark_a_miss():
+    table = predict.rows({("trip_v", "tt"): 0.70, ("dc_gain_db", "tt"): 80.0},
+                         {("trip_v", "tt"): 0.75, ("dc_gain_db", "tt"): 81.0})
+    assert [row["ok"] for row in table] == [False, True]
+    assert any("MISS" in line for line in predict.format_rows(table))
+
+
+def test_sizing_without_a_prediction_fails():
+    with pytest.raises(predict.PredictError, match="gain_stage.predicted.dc_gain_db.tt"):
+        predict.predictions({"gain_stage": {"predicted": {}}}, {"tt": None})
+
+
+# ON THE SCHEMATIC
+def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
+    # The coarse tables of the tests need not meet the tolerances; the engine's own grid is held
+    # to them by `make predict` in CI. Here the command must run, print every row and decide.
+    status = cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--samples", "8"])
+    out = capsys.readouterr().out
+    assert status in (0, 1)
+    assert out.count("dc_gain_db") == 3 and out.count("ron_ohm") == 3 and out.count("sigma_vq_mv") == 1
+    assert ("predict: PASS" in out) == (status == 0)
+
+
+def test_predict_fails_on_an_unknown_corner(small_sizing, tmp_path, capsys):
+    assert cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--corner", "nokit"]) == 1
+    assert "unknown corner nokit" in capsys.readouterr().out
+
+
+def test_predict_fails_without_a_sizing(tmp_path, capsys):
+    assert cli.main(["predict", "--sizing", str(tmp_path / "none.json"), "--runs", str(tmp_path)]) == 1
+    assert "run dampix size" in capsys.readouterr().out
+
+
+def test_offset_prediction_of_the_hand_stage_against_its_monte_carlo(small_tables, tmp_path):
+    # A second point of the offset model, away from the sized stage: the hand-sized stage of the
+    # second review (input W 4 L 4, source W 1 L 2), whose sigma the model puts near 2.4 mV.
+    from dampix import gain_stage, render, sizing, spec as specification
+    from conftest import HAND_SIZING
+
+    hand = gain_stage.load(HAND_SIZING)
+    devices, bias = gain_stage.from_sizing(hand)
+    point = sizing.stage_point(small_tables, "tt", devices, bias, 1e-6, render.corners()["tt"].vdd)
+    predicted = sizing.sigma_vq_mv(small_tables.mismatch, devices, point["small"]["input"]["gm"],
+                                   point["small"]["source"]["gm"], 1e-6)
+    (tmp_path / "dampix_gain.spice").write_text(render.gain_cell(hand))
+    runner.run(predict.mc_deck(specification.load(), hand, render.corners()["tt"]), tmp_path, "mc")
+    series = runner.series((tmp_path / "mc.out").read_text(), ["vq_difference_mv"], predict.SAMPLES)
+    simulated = predict.sigma_from_pairs(series["vq_difference_mv"])
+    assert 2.0 < predicted < 3.0
+    assert predict.judge("sigma_vq_mv", predicted, simulated)[1]

@@ -1,0 +1,197 @@
+import copy
+import json
+import math
+import re
+
+import pytest
+
+from dampix import cli, sizing, spec as specification
+
+
+@pytest.fixture(scope="module")
+def default_spec():
+    return specification.load()
+
+
+@pytest.fixture(scope="module")
+def sized(small_tables, default_spec):
+    return sizing.size(default_spec, small_tables)
+
+
+def changed(spec, section, key, value):
+    spec = copy.deepcopy(spec)
+    spec[section][key] = value
+    return spec
+
+
+# THE DEFAULT SPECIFICATION
+def test_stage_meets_its_targets(sized, default_spec):
+    predicted = sized["gain_stage"]["predicted"]
+    assert predicted["sigma_vq_mv"] <= default_spec["gain_stage"]["sigma_vq_mv"] * 1.001
+    assert min(predicted["dc_gain_db"].values()) >= default_spec["gain_stage"]["min_gain_db"]
+    assert predicted["trip_v"]["tt"] == pytest.approx(default_spec["gain_stage"]["trip_v"], abs=0.01)
+
+
+def test_sizes_are_drawable(sized):
+    parts = list(sized["gain_stage"]["devices"].values()) + list(sized["gain_stage"]["bias_devices"].values())
+    parts += [sized["exchange_switch"]]
+    parts += [half[kind] for half in sized["autozero_switch"]["halves"].values() for kind in ("switch", "dummy")]
+    for part in parts:
+        for key in ("w", "l"):
+            assert 0.3 <= part[key] <= sizing.FINGER_MAX
+            assert abs(part[key] * 100 - round(part[key] * 100)) < 1e-6
+
+
+def test_input_is_near_100_um2_and_the_source_long(sized):
+    devices = sized["gain_stage"]["devices"]
+    assert 80 <= devices["input"]["w"] * devices["input"]["l"] <= 100
+    assert devices["source"]["l"] == sizing.FINGER_MAX
+
+
+def test_every_sized_part_carries_a_prediction(sized):
+    for role, part in sized["gain_stage"]["devices"].items():
+        assert part["predicted"], role
+    assert sized["exchange_switch"]["predicted"]["ron_ohm"]
+    assert sized["autozero_switch"]["predicted"]
+    assert sized["capacitors"]["predicted"]["cds_gain"] == pytest.approx(1.0)
+
+
+def test_autozero_dummy_is_half_the_switch(sized):
+    for half in sized["autozero_switch"]["halves"].values():
+        assert half["dummy"]["w"] == pytest.approx(half["switch"]["w"] / 2)
+
+
+def test_capacitors_follow_the_ratio(sized, default_spec):
+    capacitors = sized["capacitors"]
+    assert capacitors["cp_ff"] + 4 * capacitors["ce_ff"] == pytest.approx(capacitors["cf_ff"], rel=1e-4)
+    assert capacitors["ce_ff"] / capacitors["cp_ff"] == pytest.approx(default_spec["diffusion"]["ce_over_cp"], rel=1e-4)
+
+
+# SHARES OF THE OFFSET, BY HAND
+def test_offset_shares_by_hand():
+    mismatch = {model: {"a_vth_mv_um": 7.0, "a_beta_pct_um": 0.5, "sigma_dw_nm": 3.0, "sigma_dl_nm": 3.0}
+                for model in (sizing.NMOS, sizing.PMOS)}
+    devices = {"input": sizing.device(sizing.NMOS, 4.0, 4.0), "source": sizing.device(sizing.PMOS, 1.0, 1.0)}
+    shares = sizing.vq_shares_mv(mismatch, devices, gm_n=20e-6, gm_p=5e-6, current=1e-6)
+    # input: 7 / 4 = 1.75 mV; source: 7 / 1 times 5 / 20 = 1.75 mV
+    assert shares["input"]["vth"] == pytest.approx(1.75)
+    assert shares["source"]["vth"] == pytest.approx(1.75)
+    # source current factor: 0.5 % and 0.3 % twice, through I / gm_n = 50 mV
+    assert shares["source"]["beta"] == pytest.approx(50 * math.sqrt(0.005 ** 2 + 2 * 0.003 ** 2))
+    total = sizing.sigma_vq_mv(mismatch, devices, 20e-6, 5e-6, 1e-6)
+    assert total == pytest.approx(math.sqrt(sum(v ** 2 for part in shares.values() for v in part.values())))
+
+
+# CHOICES
+@pytest.mark.parametrize("found", [[(1.00, 4.0), (1.01, 2.5), (1.05, 1.0)], [(1.05, 1.0), (1.01, 2.5), (1.00, 4.0)]])
+def test_narrowest_within_the_tie_in_both_orders(found):
+    assert sizing.narrowest_within(found, 0.02) == 2.5
+
+
+def test_narrowest_just_past_the_tie():
+    assert sizing.narrowest_within([(1.0, 4.0), (1.0201, 2.5)], 0.02) == 4.0
+    assert sizing.narrowest_within([(1.0, 4.0), (1.0199, 2.5)], 0.02) == 2.5
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_shortest_length_judges_the_worst_corner_in_both_orders(order):
+    table = {0.5: {"tt": 75.0, "ss_hot": 69.9}, 1.0: {"tt": 72.0, "ss_hot": 70.1}}
+
+    def gains_of(length):
+        return {corner: table[length][corner] for corner in order}
+
+    length, gains = sizing.shortest_length([1.0, 0.5], gains_of, 70.0)
+    assert length == 1.0 and min(gains.values()) == 70.1
+
+
+def test_shortest_length_names_the_best_when_none_reaches():
+    with pytest.raises(sizing.SizingError, match=r"min_gain_db = 80.*best is 72.0 dB at tt.*1 um"):
+        sizing.shortest_length([0.5, 1.0], lambda length: {"tt": 70 + 2 * length, "ss_hot": 75.0}, 80.0)
+
+
+def test_shortest_length_skips_lengths_without_bias():
+    assert sizing.shortest_length([0.5, 1.0], lambda length: None if length < 1 else {"tt": 71.0}, 70.0)[0] == 1.0
+    with pytest.raises(sizing.SizingError, match="no length can be biased"):
+        sizing.shortest_length([0.5], lambda length: None, 70.0)
+
+
+# IMPOSSIBLE SPECIFICATIONS AND THEIR EDGES
+def test_offset_that_no_area_reaches_fails(small_tables, default_spec):
+    with pytest.raises(sizing.SizingError, match=r"gain_stage.sigma_vq_mv = 0.4 mV needs an input of [\d.]+ um2"):
+        sizing.size(changed(default_spec, "gain_stage", "sigma_vq_mv", 0.4), small_tables)
+
+
+def test_offset_edge_is_the_largest_input(small_tables, default_spec):
+    # bisect for the least sigma that sizes, then step 1 % to each side
+    low, high = 0.4, 0.8
+    for _ in range(12):
+        middle = (low + high) / 2
+        try:
+            sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "sigma_vq_mv", middle))
+            high = middle
+        except sizing.SizingError:
+            low = middle
+    passed = sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "sigma_vq_mv", high * 1.01))
+    area = passed["devices"]["input"]["w"] * passed["devices"]["input"]["l"]
+    # the edge is the largest input that still trips at trip_v, a little below one finger of 100 um2
+    assert 90 <= area <= sizing.FINGER_MAX ** 2 + 0.5
+    with pytest.raises(sizing.SizingError, match="sigma_vq_mv"):
+        sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "sigma_vq_mv", high * 0.99))
+
+
+def test_gain_that_no_length_reaches_fails_just_past_the_best(small_tables, default_spec):
+    with pytest.raises(sizing.SizingError, match="min_gain_db") as error:
+        sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "min_gain_db", 150.0))
+    best = float(re.search(r"best is ([\d.]+) dB", str(error.value))[1])
+    assert 80 < best < 150
+    with pytest.raises(sizing.SizingError, match="min_gain_db"):
+        sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "min_gain_db", best + 0.1))
+    passed = sizing.size_gain_stage(small_tables, changed(default_spec, "gain_stage", "min_gain_db", best - 0.1))
+    assert min(passed["predicted"]["dc_gain_db"].values()) >= best - 0.1
+
+
+def test_trip_voltage_that_no_aspect_reaches_fails(small_tables, default_spec):
+    with pytest.raises(sizing.SizingError, match="gain_stage.trip_v = 2"):
+        sizing.size(changed(default_spec, "gain_stage", "trip_v", 2.0), small_tables)
+
+
+def test_settling_edge_widens_the_exchange_switch(small_tables, default_spec, sized):
+    capacitors = sized["capacitors"]
+    least = sized["exchange_switch"]
+    residual = max(least["predicted"]["settle_residual"].values())
+    assert least["w"] == 0.3
+    wider = sizing.size_exchange_switch(small_tables, changed(default_spec, "diffusion", "settle_residual",
+                                                              residual * 0.5), capacitors)
+    assert wider["w"] > 0.3
+    same = sizing.size_exchange_switch(small_tables, changed(default_spec, "diffusion", "settle_residual",
+                                                             residual * 2), capacitors)
+    assert same["w"] == 0.3
+
+
+def test_phase_too_short_to_settle_fails(small_tables, default_spec, sized):
+    spec = changed(default_spec, "diffusion", "cycle_ns", 0.01)
+    spec["diffusion"]["nonoverlap_ns"] = 0.0
+    with pytest.raises(sizing.SizingError, match="diffusion.settle_residual"):
+        sizing.size_exchange_switch(small_tables, spec, sized["capacitors"])
+
+
+# COMMAND
+def test_size_command_writes_the_sizing(small_tables_folder, tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "--tables", str(small_tables_folder), "--out", str(out)]) == 0
+    assert json.loads(out.read_text())["gain_stage"]["devices"]["input"]["model"] == "sg13_hv_nmos"
+    assert "sigma of V_Q" in capsys.readouterr().out
+
+
+def test_size_command_fails_on_a_bad_specification(small_tables_folder, tmp_path, capsys):
+    bad = tmp_path / "spec.toml"
+    bad.write_text(specification.DEFAULT.read_text().replace("bias_ua = 1.0", "bias_ua = -1.0"))
+    assert cli.main(["size", "--spec", str(bad), "--tables", str(small_tables_folder),
+                     "--out", str(tmp_path / "sizing.json")]) == 1
+    assert "gain_stage.bias_ua" in capsys.readouterr().out
+    assert not (tmp_path / "sizing.json").exists()
+
+
+def test_size_command_fails_without_tables(tmp_path, capsys):
+    assert cli.main(["size", "--tables", str(tmp_path / "none"), "--out", str(tmp_path / "sizing.json")]) == 1
+    assert "make tables" in capsys.readouterr().out

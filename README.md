@@ -5,8 +5,10 @@ laid-out processing cell on IHP SG13G2 3.3 V devices. Its proving block is `damp
 four-photodiode cell of a switched-capacitor Gaussian diffusion network after "CMOS-3D Smart
 Imager Architectures for Feature Detection" (Section III.A).
 
-The default specification is `spec/dampix_cell.toml`. Today the tool builds the gain stage
-`dampix_gain` (schematic, gain bench and layout) and holds the paper's equations 6 to 14
+The default specification is `spec/dampix_cell.toml`. Today the tool sweeps the kit's 3.3 V
+transistors into gm/ID tables, sizes the gain stage `dampix_gain` (schematic, gain bench and
+layout), the exchange switch and the auto-zero switch from the specification and the tables, holds
+the sizes' predictions against ngspice (the note "Sizing engine"), and holds the paper's equations 6 to 14
 (`dampix.equations`) and a phase-by-phase model of the exchange network (`dampix.network`, with
 its measurements in `dampix.kernel`, described in the note "Network model"). The rest of the
 cell follows.
@@ -18,8 +20,11 @@ make
 make test
 ```
 
-`make` creates a virtual environment in `.venv`, renders the netlists and benches into `build/`
-and builds the layouts into `build/gds/`. `make test` runs the tests.
+`make` creates a virtual environment in `.venv`, sweeps the gm/ID tables into `build/gmid/`
+(about a minute on 8 cores, `make tables`), sizes the design into `build/sizing.json`
+(`make size`), renders the netlists and benches into `build/` and builds the layouts into
+`build/gds/`. `make test` runs the tests, and `make predict` holds the sizing's predictions
+against ngspice on the schematic.
 
 ## Tools the project needs
 
@@ -40,7 +45,10 @@ The design is signed off by `signoff run signoff/dampix_cell.toml`. Only its las
 
 | Command | Does |
 | --- | --- |
-| `dampix netlist` | renders cell schematics and bench decks into `build/` |
+| `dampix tables [--out build/gmid]` | sweeps `sg13_hv_nmos` and `sg13_hv_pmos` at the three corners into gm/ID tables, with the kit's mismatch coefficients |
+| `dampix size` | sizes the gain stage, its bias diodes and the switches into `build/sizing.json`, each with its predicted figures |
+| `dampix predict [--corner all]` | holds the predictions against ngspice (DC gain 3 dB, trip voltage 30 mV, switch on-resistance 25 %, sigma of V_Q 20 % against 40 seeds) and exits 1 on any miss |
+| `dampix netlist` | renders cell schematics and bench decks into `build/` from the sizing |
 | `dampix layout` | builds the device library and the cell layouts into `build/gds/` |
-| `dampix handcalc [--corner tt]` | holds the gain bench's DC gain against a hand calculation from the operating point |
+| `dampix handcalc [--corner tt] [--sizing build/sizing.json]` | holds the gain bench's DC gain against a hand calculation from the operating point |
 | `dampix check-guard GDS CELL` | fails unless a closed p+ ring on `avss` surrounds every device of the cell |

@@ -2,15 +2,16 @@
 
 The gain stage is an inverting common-source amplifier with an NMOS input (`XMIN`), an NMOS
 cascode (`XMCN`) and a cascoded PMOS current-source load (`XMCP`, `XMSRC`). It serves the cell
-twice: as the CDS amplifier with C at its input and C_P,tot as feedback, and, auto-zeroed, as the
+twice: as the CDS amplifier with C at its input and C_F as feedback, and, auto-zeroed, as the
 comparator of the single-slope ADC. Its output is the cell output `cmp`. The schematic is rendered
-from `dampix/templates/cells/dampix_gain.spice.j2` with the sizes in `dampix/gain_stage.py`.
+from `dampix/templates/cells/dampix_gain.spice.j2` with the sizes that `dampix size` writes into
+`build/sizing.json` (the note "Sizing engine").
 
 ## Ports
 
 | Port | Kind | Function |
 | --- | --- | --- |
-| in | analog | gate of the input device, the plate side of C and C_P,tot |
+| in | analog | gate of the input device, the plate side of C and C_F |
 | out | analog | drain of both cascodes, `cmp` in the cell |
 | vbp | bias | gate of the PMOS current source |
 | vcp | bias | gate of the PMOS cascode |
@@ -18,64 +19,70 @@ from `dampix/templates/cells/dampix_gain.spice.j2` with the sizes in `dampix/gai
 | avdd | supply | analog supply, also the n-well of both PMOS devices |
 | avss | supply | ground and substrate, through the p+ guard ring |
 
-## Sizing by hand
+## Sizing
 
-The stage is sized by hand until the sizing engine takes it over. The numbers come from
-`dampix handcalc --corner tt`, which runs the gain bench with operating-point probes.
+`dampix size` sizes the stage for the specification's `min_gain_db` (70 dB at every corner),
+`sigma_vq_mv` (0.8 mV) and `trip_v` (0.70 V at tt), at 1 uA. The note "Sizing engine" gives the
+steps. The default gives:
 
-- The current is 1 uA, from the budget of 2 uA for the whole cell during diffusion.
-- Auto-zero ties the input to the output, so the output rests at the input's V_GS, about 0.71 V
-  at tt. The two NMOS devices must share this headroom. The input device (W 4 um, L 4 um) runs
-  at gm/ID of about 10.7 V^-1. L is long for intrinsic gain and for matching.
-- The NMOS cascode is wide and short (W 4 um, L 1 um) to keep its V_GS low. Its gate `vcn` comes
-  from a W 0.3 um, L 4 um diode at 1 uA, which puts the input's drain near 0.32 V and leaves
-  about 0.39 V across the cascode. A longer bias diode raises the gain but starves the cascode at
-  ss_hot, a shorter one starves the input.
-- The PMOS devices (W 1 um, L 2 um) have volts of headroom, so they only need to be long. `vbp`
-  comes from a matching PMOS diode and `vcp` from a W 0.3 um, L 6 um diode, both at 1 uA.
+- The input (W 9.72 um, L 9.36 um, 91 um2) runs at gm/ID 10.8 at tt. Its area comes from the
+  offset of the auto-zero level, its aspect from the trip voltage: V_Q is 0.699 V at tt,
+  0.700 V at ss_hot and 0.696 V at ff_cold in the schematic.
+- The PMOS source (W 4 um, L 10 um) is long so that its threshold mismatch reaches V_Q through a
+  small g_m,p / g_m,n (0.42); `vbp` comes from a copy of it.
+- Both cascodes are of least length (0.45 um NMOS, 0.40 um PMOS), which already gives 83 dB at
+  every corner. The NMOS cascode takes the input's width, the PMOS cascode the source's.
+- The bias diodes of the bench: `vcn` W 0.3 um, L 3.14 um puts the input's drain at half of V_Q
+  (0.35 V at tt); `vcp` W 0.3 um, L 3.16 um leaves the source 0.43 V of drain voltage at tt.
 
-Bias lines in the testbenches are made by these kit-transistor diodes on the same `avdd` as the
-cell and fed by ideal 1 uA references.
+Until this sizing the stage was sized by hand (input W 4 um, L 4 um; NMOS cascode W 4 um, L 1 um;
+PMOS devices W 1 um, L 2 um), with a sigma of V_Q of 2.39 mV in the 40-seed Monte Carlo of
+`dampix predict`'s bench. That stage is kept in `tests/cases/hand_sizing.json` for the tests and
+the review cases. Bias lines in the testbenches are made by the diodes above, on the same `avdd`
+as the cell and fed by ideal 1 uA references.
 
 ## DC gain from the operating point
 
 With r_o = 1/g_ds, the resistance looking down into the NMOS cascode is
 R_down = r_o1 + r_o2 + (g_m2 + g_mb2) r_o1 r_o2, likewise R_up for the PMOS pair, and
-A = g_m1 (R_down || R_up). At tt the operating point gives:
+A = g_m1 (R_down || R_up). At tt the operating point of the gain bench (`dampix handcalc`) gives:
 
 | Device | g_m (uS) | g_mb (uS) | g_ds (nS) |
 | --- | --- | --- | --- |
-| XMIN | 10.71 | 3.45 | 77.0 |
-| XMCN | 18.60 | 4.78 | 220.1 |
-| XMCP | 5.23 | 2.16 | 3.48 |
-| XMSRC | 5.25 | 2.62 | 15.3 |
+| XMIN | 10.84 | 3.55 | 31.8 |
+| XMCN | 26.47 | 5.42 | 625.4 |
+| XMCP | 17.19 | 5.91 | 175.9 |
+| XMSRC | 4.51 | 2.22 | 5.32 |
 
-R_down is 1.40 GOhm and R_up is 139 GOhm, so the NMOS side sets the gain: A = 14,800, or
-83.4 dB. The gain bench gives 83.38 dB. `tests/test_gain.py` holds the two within 1 dB, which a
-factor of 2 in any g_m or g_ds would break.
+R_down is 1.64 GOhm and R_up is 24.9 GOhm, so the NMOS side sets the gain: A = 16,660, or
+84.43 dB. The gain bench gives 84.39 dB (ss_hot 84.62 against 84.63, ff_cold 82.88 against
+83.37). `tests/test_gain.py` holds the two within 1 dB on the hand-sized stage, which a factor of
+2 in any g_m or g_ds would break.
 
 ## Gain bench
 
 The bench (`dampix/templates/benches/gain.sp.j2`) holds two copies of the stage on the bias
 mirrors. In the first the loop is closed for DC through a buffered 1 GOhm resistor, and a 1 F
 capacitor drives the input, so that `dc_gain_db` is the open-loop gain at 1 Hz. The second is
-the CDS write loop (C = 236 fF at the input, C_P,tot = 236 fF as feedback, 50 fF on the output).
+the CDS write loop (C = 236 fF at the input, C_F = 236 fF as feedback, 50 fF on the output).
 Its loop is broken at the gate and measured with voltage and then current injection, because the
 input's gate capacitance (about 42 fF) is not small against the capacitor network. Each stage
 has its own 0 V source in its `avdd` pin.
 
 | Corner | dc_gain_db | loop_gain_db | phase_margin_deg |
 | --- | --- | --- | --- |
-| tt | 83.38 | 73.45 | 87.1 |
-| ss_hot | 83.70 | 73.51 | 87.2 |
-| ff_cold | 81.31 | 71.84 | 86.8 |
+| tt | 84.39 | 66.00 | 82.7 |
+| ss_hot | 84.62 | 66.10 | 83.1 |
+| ff_cold | 82.88 | 65.23 | 82.3 |
 
-These are schematic figures from `signoff sim signoff/dampix_cell.toml gain --schematic`.
-The loop gain is about 10 dB below the open-loop gain, not the 6 dB that the capacitor ratio
-gives, because the Miller capacitance of the input (its gate-drain capacitance seen through the
-finite isolation of the cascode, times the stage gain) loads the gate at low frequency. A 0 V
-source added in series with the gate of the open-loop copy, at tt, reads an input capacitance of
-268 fF at 10 Hz and 47 fF at 1 MHz.
+These are schematic figures from `signoff sim signoff/dampix_cell.toml gain --schematic` on the
+sized stage. The loop gain lies about 18 dB below the open-loop gain, against 10 dB for the
+hand-sized stage. The larger input is the expected cause, since its gate capacitance and its
+Miller capacitance (the gate-drain capacitance seen through the cascode's finite isolation, times
+the stage gain) divide the feedback C_F / (C + C_F + C_in); the input capacitance of the sized
+stage was not measured. On the hand-sized stage a 0 V source in series with the gate
+of the open-loop copy, at tt, read an input capacitance of 268 fF at 10 Hz and 47 fF at 1 MHz;
+that reading was not repeated on the sized stage.
 
 ## Layout
 
@@ -97,15 +104,16 @@ diffusion contains every gate of the cell and its metal reaches a label `avss`.
 
 ## Sign-off
 
-`signoff run signoff/dampix_cell.toml` on the layout above gives no DRC item, an LVS match of
-4 devices and 7 ports, 6.5 fF of extracted wiring, and a cell of 13.86 um by 14.64 um
-(202.91 um2). On the extracted netlist the gain bench gives:
+`signoff run signoff/dampix_cell.toml` on the sized layout gives no DRC item, an LVS match of
+4 devices and 7 ports, 20.4 fF of extracted wiring, and a cell of 501.12 um2. On the extracted
+netlist the gain bench gives:
 
 | Corner | dc_gain_db |
 | --- | --- |
-| tt | 83.38 |
-| ss_hot | 83.70 |
-| ff_cold | 81.31 |
+| tt | 84.39 |
+| ss_hot | 84.62 |
+| ff_cold | 82.88 |
 
 The DC gain does not move with extraction, because the wiring only adds capacitance. With the
-NMOS cascode shorted (the `cascode_short` fault) the gain falls to 49.05 dB at ff_cold.
+NMOS cascode shorted (the `cascode_short` fault) the gain falls to 56.13 dB at ff_cold, from the
+long input's own gm/gds.

@@ -1,0 +1,221 @@
+# Sizing engine: gm/ID tables, sizing and predictions
+
+The engine turns the specification `spec/dampix_cell.toml` into `build/sizing.json` in three
+steps, each a make target:
+
+| Step | Command | Writes |
+| --- | --- | --- |
+| `make tables` | `dampix tables` (`dampix.gmid`) | `build/gmid/`: one table for each device and corner, the kit's mismatch coefficients, an index |
+| `make size` | `dampix size` (`dampix.sizing`) | `build/sizing.json`: sizes, bias diodes and the figures each is predicted to give |
+| `make predict` | `dampix predict` (`dampix.predict`) | a table of every prediction against ngspice on the schematic; exits 1 on any miss |
+
+`dampix netlist` and `dampix layout` read the sizing, so `dampix_gain` is drawn from it. Nothing in
+`build/` is committed.
+
+## gm/ID tables
+
+`dampix tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` from `cornerMOShv.lib` at the three
+corners of the locked specification (tt at 27 C, ss at 85 C, ff at -40 C), with the kit's
+`.spiceinit` and `PDK=ihp-sg13g2`:
+
+| Axis | Points |
+| --- | --- |
+| finger width W | 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.5, 4, 10 um |
+| length L | the least (0.45 um NMOS, 0.40 um PMOS), then 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10 um |
+| source-bulk voltage | 0, 0.25, 0.5, 0.75, 1.0, 1.5 V |
+| drain-source voltage | 0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2, 2.5, 3 V |
+| gate-source voltage | 0 to the corner's supply in 50 mV steps |
+
+A PMOS is swept with negated voltages, so every table holds magnitudes. One deck holds every
+width and length of one device at one corner and one source-bulk voltage, all on shared gate,
+drain and bulk nodes; it loops over the drain voltages and sweeps the gate in a `dc` analysis.
+The 36 decks run in a pool as wide as the cores, each in its own folder with one thread, and
+spicelib reads their raw files. Each point keeps the drain current, g_m, g_ds, g_mb, the gate
+capacitance and the threshold of the PSP model. Cgg is the model's intrinsic `cgg` plus both
+overlaps; the gate-bulk overlap is not among the model's outputs and is left out (a 1 MHz AC
+reading at W 1 um, L 1 um, 1 V gave 3.83 fF against 3.56 fF from the three terms). The tables
+take about 150 MB as float32.
+
+Width is a grid axis because the kit's NMOS carries the most current per width at W = 1 um and
+less on either side (a current of 5.67e-8 A per um at W 1 um, 4.47e-8 at 1.5 um and 3.60e-8 at
+10 um, at L 1.2 um, V_GS 0.7 V), which a coarser width grid misses by 15 %. Short lengths lie
+close for the same reason: the threshold bends there.
+
+Build time, from the index that `dampix tables` writes: 56.6 s with 8 workers on this machine,
+for 203 s of processor time; with `--workers 2` (the CI machine's cores) it took the time given
+in the section "Run times" below.
+
+### Lookups
+
+`Table.at` reads a quantity at given gate, drain and source-bulk voltages, interpolating linearly
+in log W, log L and the three voltages, on the logarithm of currents, conductances and
+capacitances. `Table.at_current` reads a quantity at a given drain current: on each of the 16
+grid lines around the point it first finds the gate voltage that carries the same current per
+width, reads the quantity there, and then interpolates. Devices at one current density resemble
+each other far more than at one gate voltage: at W 0.8 um, L 1.3 um, V_SB 0.37 V the fixed-voltage
+lookup missed the current by 11 % and the fixed-current lookup by 5 %. The sizing uses the
+fixed-current lookup throughout.
+
+Accuracy against a direct `.op` of the single device at off-grid points, at tt, written by
+`doc/gmid_accuracy.py` on the tables of this commit. The first figure column is the current
+that the `.op` finds at the gate voltage that the table gives for the current asked; the others
+are the table's value over the `.op`'s, minus one.
+
+| Device | W um | L um | V_DS V | V_SB V | I_D uA | current at the table's V_GS | gm/ID | gm/gds | Cgg/W |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| nmos | 0.9 | 1.3 | 0.63 | 0.37 | 0.1 | -6.7 % | -1.3 % | -0.7 % | -0.2 % |
+| nmos | 0.9 | 1.3 | 0.63 | 0.37 | 1 | -5.0 % | +0.7 % | -0.2 % | -0.1 % |
+| nmos | 0.9 | 1.3 | 0.63 | 0.37 | 10 | -3.1 % | +1.0 % | -1.1 % | +0.2 % |
+| nmos | 7 | 7 | 0.33 | 0 | 0.1 | -1.9 % | -0.1 % | -0.5 % | -0.5 % |
+| nmos | 7 | 7 | 0.33 | 0 | 1 | -1.6 % | +0.4 % | -4.7 % | -0.3 % |
+| nmos | 7 | 7 | 0.33 | 0 | 10 | -1.9 % | -1.1 % | +3.2 % | +0.4 % |
+| nmos | 2 | 2.3 | 1.2 | 0.7 | 0.1 | -2.1 % | -0.9 % | -0.4 % | -0.8 % |
+| nmos | 2 | 2.3 | 1.2 | 0.7 | 1 | -0.6 % | +0.3 % | -0.5 % | -0.3 % |
+| nmos | 2 | 2.3 | 1.2 | 0.7 | 10 | +0.1 % | +0.0 % | -1.4 % | -0.0 % |
+| nmos | 0.35 | 0.52 | 0.7 | 0.1 | 0.1 | +3.7 % | -2.4 % | -2.3 % | +0.7 % |
+| nmos | 0.35 | 0.52 | 0.7 | 0.1 | 1 | +2.3 % | -0.8 % | -2.3 % | -0.1 % |
+| nmos | 0.35 | 0.52 | 0.7 | 0.1 | 10 | +1.0 % | -0.6 % | -5.2 % | +0.0 % |
+| pmos | 0.9 | 1.3 | 0.63 | 0.37 | 0.1 | +0.3 % | -0.6 % | -1.8 % | -0.1 % |
+| pmos | 0.9 | 1.3 | 0.63 | 0.37 | 1 | +0.3 % | -0.2 % | -3.3 % | +0.1 % |
+| pmos | 0.9 | 1.3 | 0.63 | 0.37 | 10 | -0.9 % | -1.1 % | -0.4 % | +0.5 % |
+| pmos | 7 | 7 | 0.33 | 0 | 0.1 | -1.3 % | -0.1 % | -1.4 % | -0.3 % |
+| pmos | 7 | 7 | 0.33 | 0 | 1 | -0.6 % | +0.2 % | -15.7 % | +0.0 % |
+| pmos | 7 | 7 | 0.33 | 0 | 10 | -3.0 % | +2.0 % | +5.9 % | -0.7 % |
+| pmos | 2 | 2.3 | 1.2 | 0.7 | 0.1 | -1.0 % | -0.3 % | -1.6 % | -0.4 % |
+| pmos | 2 | 2.3 | 1.2 | 0.7 | 1 | -0.2 % | +0.1 % | -1.2 % | +0.0 % |
+| pmos | 2 | 2.3 | 1.2 | 0.7 | 10 | -0.2 % | +0.1 % | -4.9 % | +0.1 % |
+| pmos | 0.35 | 0.52 | 0.7 | 0.1 | 0.1 | +2.8 % | -1.3 % | -1.1 % | +0.4 % |
+| pmos | 0.35 | 0.52 | 0.7 | 0.1 | 1 | +1.1 % | -0.6 % | -4.2 % | +0.3 % |
+| pmos | 0.35 | 0.52 | 0.7 | 0.1 | 10 | -0.5 % | -1.0 % | -3.4 % | +0.5 % |
+
+gm/ID reads within 2.4 %, the current within 6.7 % (about 2 mV of gate voltage in weak
+inversion) and gm/gds within 16 %: g_ds changes fast at the edge of saturation, here at
+V_DS 0.33 V between grid points 0.3 V and 0.4 V. `tests/test_gmid.py` holds gm/ID and the
+current at one such point (NMOS, W 2 um, L 2.3 um, V_DS 0.7 V, V_SB 0.1 V, 1 uA) within 2 %; the
+gm/ID of the narrow short NMOS at 0.1 uA, 2.4 % off, lies outside that bar.
+
+### Mismatch coefficients
+
+`dampix tables` reads them from the kit's mismatch section (`sg13g2_moshv_mismatch.lib`), after
+finding in `sg13g2_moshv_mod_mismatch.lib` that each instance draws delvto and factuo with a sigma
+over the root of W L and its drawn W and L with a fixed sigma:
+
+| Device | A_Vth | A_beta (factuo) | sigma of W | sigma of L |
+| --- | ---: | ---: | ---: | ---: |
+| sg13_hv_nmos | 7.0 mV um | 0.5 % um | 3 nm | 3 nm |
+| sg13_hv_pmos | 4.5 mV um | 0.4 % um | 3 nm | 3 nm |
+
+The fixed 3 nm of width is the surprise: it gives a PMOS source of W 0.3 um a current-factor
+mismatch of 1 %, which reaches V_Q as 0.95 mV, more than its threshold does.
+
+## Sizing
+
+`dampix size` sizes the parts that exist: the gain stage with the bench's bias diodes, the
+exchange switch, the auto-zero switch and its dummy. It also writes the drawn capacitances from
+the ratio and the CDS gain (equation 6), before any parasitic is taken off them.
+
+### Gain stage
+
+V_Q, the auto-zero level, is the input's gate voltage at the bias current with the input on the
+output. Its sigma from the stage's own devices, on bias lines that the replica shares, is
+
+sigma_VQ^2 = (A_Vth,n^2 + (I/g_m,n)^2 b_n^2) / (W L)_n + (g_m,p/g_m,n)^2 A_Vth,p^2 / (W L)_p
++ (I/g_m,n)^2 (b_p^2 / (W L)_p + (s_W/W_p)^2 + (s_L/L_p)^2) + (I/g_m,n)^2 ((s_W/W_n)^2 + (s_L/L_n)^2)
+
+with b the current-factor coefficient and s_W, s_L the fixed width and length sigmas. The
+cascodes' mismatch is divided by their own gain and left out.
+
+1. The PMOS source is 10 um long, the longest finger of the tables, because in strong inversion
+   its share (g_m,p/g_m,n)^2 A_Vth,p^2 / (W L)_p depends on L alone. Its width is the narrowest of
+   the table widths whose sigma of V_Q lies within 2 % of the least; at the default that is 4 um
+   (0.770 mV beside an input of 10 um by 10 um, against 0.761 mV at 10 um and 0.778 mV at 2.5 um).
+2. The input's area and aspect are found together: the aspect puts V_Q at `trip_v` at tt, and the
+   area leaves the threshold terms what the source and the width terms leave of `sigma_vq_mv`.
+3. The cascodes take the widths of the devices below them and the shortest table length that
+   gives `min_gain_db` at every corner. For each length the bench's bias diodes are sized at tt:
+   `vbp` copies the source, `vcn` puts the input's drain at half of V_Q, and `vcp` leaves the
+   source's drain 0.2 V beyond its overdrive. The node voltages at each corner come from solving
+   the four devices' table equations together, and the DC gain from
+   A = g_m1 (R_down || R_up) at that point.
+
+### Switches
+
+The exchange switch is the narrowest NMOS of least length whose time constant with C_E settles
+a phase (45 ns less the 2 ns gap) to `settle_residual`, at the top of the state range (1.5 V)
+with the gate at the corner's supply. The least width settles to 1e-42 at ss_hot, so it stands.
+The auto-zero switch is a transmission gate whose halves are twice the least width (0.6 um), so
+that a dummy of half width (0.3 um) can be drawn. Its PMOS half is off at V_Q (0.70 V of gate
+drive); its predicted channel charge is read without body bias and bounds the true one from above.
+
+### Default sizes
+
+From `dampix size` on the default specification and the tables of this commit:
+
+| Part | Model | W um | L um | At tt |
+| --- | --- | ---: | ---: | --- |
+| input | sg13_hv_nmos | 9.72 | 9.36 | gm/ID 10.8, gm/gds 327 |
+| NMOS cascode | sg13_hv_nmos | 9.72 | 0.45 | gm/ID 26.2, gm/gds 42 |
+| PMOS cascode | sg13_hv_pmos | 4.00 | 0.40 | gm/ID 17.1, gm/gds 98 |
+| PMOS source | sg13_hv_pmos | 4.00 | 10.00 | gm/ID 4.5, gm/gds 846 |
+| vbp diode (bench) | sg13_hv_pmos | 4.00 | 10.00 | |
+| vcp diode (bench) | sg13_hv_pmos | 0.30 | 3.16 | |
+| vcn diode (bench) | sg13_hv_nmos | 0.30 | 3.14 | |
+| exchange switch | sg13_hv_nmos | 0.30 | 0.45 | Ron 10.3 kOhm (ss_hot 21.7 kOhm) |
+| az switch, each half | both | 0.60 | least | |
+| az dummy, each half | both | 0.30 | least | |
+
+The hand-sized stage had an input of W 4 um, L 4 um and a source of W 1 um, L 2 um.
+
+## Predictions against ngspice
+
+`make predict` on the sizing above (schematic, 40 seeds from 1 to 40 for the Monte Carlo):
+
+| Figure | Corner | Predicted | Simulated | Difference | Tolerance |
+| --- | --- | ---: | ---: | ---: | ---: |
+| dc_gain_db | tt | 84.03 | 84.39 | -0.36 dB | 3 dB |
+| trip_v | tt | 0.6999 | 0.6990 | +0.9 mV | 30 mV |
+| ron_ohm | tt | 10295 | 10295 | 0.0 % | 25 % |
+| dc_gain_db | ss_hot | 84.18 | 84.62 | -0.44 dB | 3 dB |
+| trip_v | ss_hot | 0.7005 | 0.6996 | +0.9 mV | 30 mV |
+| ron_ohm | ss_hot | 21668 | 21668 | 0.0 % | 25 % |
+| dc_gain_db | ff_cold | 83.25 | 82.88 | +0.37 dB | 3 dB |
+| trip_v | ff_cold | 0.6969 | 0.6962 | +0.7 mV | 30 mV |
+| ron_ohm | ff_cold | 5608 | 5608 | 0.0 % | 25 % |
+| sigma_vq_mv | tt | 0.7996 | 0.834 | -4.1 % | 20 % |
+
+The switch's on-resistance is read at 10 mV across it, a point that lies on the tables' grid in
+every axis, so the table and the `.op` agree to rounding; the check still catches a swapped width
+and length or a wrong body voltage. The Monte Carlo runs two stages on one set of bias mirrors and
+takes the sigma of their difference over the root of 2, so that the mirrors' own mismatch, which
+moves both stages alike, stays out as it does between a cell and its replica. A sigma from 40
+samples scatters by about 11 %, so the simulated 0.834 mV does not show that the 0.8 mV target
+is missed; against the replica four times wider the prediction is 0.894 mV.
+
+The same offset model on the hand-sized stage predicts 2.386 mV, and the same Monte Carlo gives
+2.389 mV (`tests/test_predict.py` holds the two within 20 % on the tests' coarse tables). Resizing
+therefore takes the sigma of V_Q from 2.39 mV to 0.83 mV in the Monte Carlo.
+
+## After extraction
+
+`signoff run signoff/dampix_cell.toml` on the sized layout: DRC clean, LVS match, 20.4 fF of
+extracted wiring, a cell of 501.12 um2, and dc_gain of 84.39 dB at tt, 84.62 dB at ss_hot and
+82.88 dB at ff_cold (limit 60 dB). With the NMOS cascode shorted (`cascode_short`) the gain is
+56.13 dB to 56.73 dB: the long input alone has a gm/gds of about 670 at 0.7 V, 56.5 dB, which
+leaves 3.5 dB between the fault and the limit.
+
+## Specifications the engine refuses
+
+The specification's keys are all required, and an unknown or misspelled key, a value out of its bounds
+(a negative current, say) or a state range above the supply is an error that names the key.
+`dampix size` names the key that it cannot meet:
+
+- `gain_stage.sigma_vq_mv` that needs more input than one finger of 10 um by 10 um, or than the
+  largest input that still trips at `trip_v` (about 94 um2 at 0.70 V, where the aspect is pinned
+  near 1);
+- `gain_stage.min_gain_db` that no cascode length reaches at every corner, with the best gain;
+- `gain_stage.trip_v` that no aspect of the input reaches;
+- `diffusion.settle_residual` that no exchange switch settles within a phase.
+
+## Run times
+
+Measured on this machine (8 cores) unless said otherwise.
