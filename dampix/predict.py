@@ -4,7 +4,9 @@
 | --- | --- | --- |
 | gain-stage DC gain, each corner | the gain bench, open loop | 3 dB |
 | input trip voltage (auto-zero level), each corner | .op of the auto-zeroed stage | 30 mV |
+| input and source drain voltages, each corner | .op of the auto-zeroed stage | 30 mV |
 | exchange-switch on-resistance, each corner | .op of the switch | 25 % of the simulated value |
+| exchange-switch time constant with C_E, each corner | a transient of one step through the switch | 25 % |
 | sigma of V_Q | 40-seed Monte Carlo at tt: two stages on shared bias lines, sigma of the difference / sqrt 2 | 20 % of the simulated value |
 """
 
@@ -17,11 +19,15 @@ from dampix.render import dotted
 
 SAMPLES = 40
 SWITCH_VDS = 0.01
+TAU_STEP = 0.02  # V, small, so that the on-resistance stays that of the top of the range
 TOLERANCES = {
     # figure: (kind, tolerance, unit)
     "dc_gain_db": ("absolute", 3.0, "dB"),
     "trip_v": ("absolute", 0.030, "V"),
+    "input_drain_v": ("absolute", 0.030, "V"),
+    "source_drain_v": ("absolute", 0.030, "V"),
     "ron_ohm": ("relative", 0.25, "ohm"),
+    "tau_ns": ("relative", 0.25, "ns"),
     "sigma_vq_mv": ("relative", 0.20, "mV"),
 }
 
@@ -67,6 +73,16 @@ def op_deck(spec, sizing, corner):
                            vds=SWITCH_VDS)
 
 
+def tau_deck(sizing, corner):
+    switch = _predicted(sizing, "exchange_switch")
+    at = _predicted(sizing, "exchange_switch", "predicted", "at")
+    tau = max(_predicted(sizing, "exchange_switch", "predicted", "tau_ns").values())
+    template = render.ENVIRONMENT.get_template("benches/predict_tau.sp.j2")
+    return template.render(corner=corner, sw=dotted({key: switch[key] for key in ("model", "w", "l")}),
+                           node_v=at["node_v"], ce_ff=at["ce_ff"], step=TAU_STEP, start_ns=1.0, edge_ns=0.001,
+                           stop_ns=round(1.0 + 12 * tau, 3), print_ps=max(round(tau * 1000 / 200, 2), 0.01))
+
+
 def mc_deck(spec, sizing, corner, samples=SAMPLES):
     _, bias = gain_stage.from_sizing(sizing)
     template = render.ENVIRONMENT.get_template("benches/predict_mc.sp.j2")
@@ -87,7 +103,7 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
     jobs, keys = [], []
     for name, corner in corners.items():
         for bench, deck in (("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
-                            ("op", op_deck(spec, sizing, corner))):
+                            ("op", op_deck(spec, sizing, corner)), ("tau", tau_deck(sizing, corner))):
             folder = runs / f"{bench}-{name}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "dampix_gain.spice").write_text(cell)
@@ -104,8 +120,10 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
         if bench == "gain":
             found[("dc_gain_db", name)] = _figure(figures, "dc_gain_db", job)
         elif bench == "op":
-            found[("trip_v", name)] = _figure(figures, "trip_v", job)
-            found[("ron_ohm", name)] = _figure(figures, "ron_ohm", job)
+            for figure in ("trip_v", "input_drain_v", "source_drain_v", "ron_ohm"):
+                found[(figure, name)] = _figure(figures, figure, job)
+        elif bench == "tau":
+            found[("tau_ns", name)] = _figure(figures, "tau_ns", job)
         else:
             output = (Path(job[1]) / "mc.out").read_text()
             series = runner.series(output, ["vq_difference_mv"], samples)
@@ -123,8 +141,10 @@ def predictions(sizing, corners):
     found = {}
     for name in corners:
         found[("dc_gain_db", name)] = _predicted(sizing, "gain_stage", "predicted", "dc_gain_db", name)
-        found[("trip_v", name)] = _predicted(sizing, "gain_stage", "predicted", "trip_v", name)
-        found[("ron_ohm", name)] = _predicted(sizing, "exchange_switch", "predicted", "ron_ohm", name)
+        for figure in ("trip_v", "input_drain_v", "source_drain_v"):
+            found[(figure, name)] = _predicted(sizing, "gain_stage", "predicted", figure, name)
+        for figure in ("ron_ohm", "tau_ns"):
+            found[(figure, name)] = _predicted(sizing, "exchange_switch", "predicted", figure, name)
     found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
     return found
 

@@ -33,6 +33,9 @@ SWITCH_VDS = 0.01  # drain-source voltage of an on-resistance, V
 HELD = {
     "dc_gain_db": "gain bench, open loop (dampix predict, 3 dB)",
     "trip_v": "operating point of the auto-zeroed stage (dampix predict, 30 mV)",
+    "input_drain_v": "operating point of the auto-zeroed stage (dampix predict, 30 mV)",
+    "source_drain_v": "operating point of the auto-zeroed stage (dampix predict, 30 mV)",
+    "tau_ns": "a transient of one step through the switch onto C_E (dampix predict, 25 %)",
     "sigma_vq_mv": "40-seed Monte Carlo of the auto-zero level (dampix predict, 20 %)",
     "ron_ohm": "operating point of the switch (dampix predict, 25 %)",
 }
@@ -330,9 +333,6 @@ def size_gain_stage(tables, spec):
         "sigma_vq_replica_mv": round(sigma * math.sqrt(1 + 1 / 4), 4),
         "input_drain_v": {name: round(point["v_mid"], 4) for name, point in points.items()},
         "source_drain_v": {name: round(point["v_s"], 4) for name, point in points.items()},
-        "current_ua": {name: round(point["current"] * 1e6, 4) for name, point in points.items()},
-        "bias_v": {name: {line: round(value, 4) for line, value in point["lines"].items()}
-                   for name, point in points.items()},
     }
     parts = {}
     tt = points["tt"]["small"]
@@ -359,7 +359,8 @@ def size_gain_stage(tables, spec):
         "devices": parts,
         "bias_devices": bias,
         "predicted": predicted,
-        "held_against": {key: HELD[key] for key in ("dc_gain_db", "trip_v", "sigma_vq_mv")},
+        "held_against": {key: HELD[key] for key in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v",
+                                                    "sigma_vq_mv")},
     }
 
 
@@ -392,43 +393,21 @@ def size_exchange_switch(tables, spec, capacitors):
                 "at": {"node_v": node_v, "gate_v": "supply of the corner", "phase_ns": phase_ns, "ce_ff": capacitors["ce_ff"]},
                 "why": "narrowest width of least length that settles C_E to diffusion.settle_residual in a phase",
             }
-            part["held_against"] = {"ron_ohm": HELD["ron_ohm"],
-                                    "settle_residual": "diffusion bench (not built yet)"}
+            part["held_against"] = {"ron_ohm": HELD["ron_ohm"], "tau_ns": HELD["tau_ns"],
+                                    "settle_residual": "exp(-phase / tau_ns); diffusion bench (not built yet)"}
             return part
         w = round(w + 0.05, 2)
     raise SizingError(f"diffusion.settle_residual = {d['settle_residual']:g}: no exchange switch up to "
                       f"{FINGER_MAX:g} um settles within a phase of {phase_ns:g} ns")
 
 
-def size_autozero_switch(tables, stage):
+def size_autozero_switch():
     """The auto-zero transmission gate: each half twice the least width, so that its half-width
     dummy can be drawn, at the least length."""
     halves = {}
-    v_q = stage["predicted"]["trip_v"]["tt"]
-    vdd = tables.corners["tt"].vdd
     for model, half in ((NMOS, "nmos"), (PMOS, "pmos")):
         w_min, l_min = gmid.MODELS[model]["w_min"], gmid.MODELS[model]["l_min"]
-        part = device(model, 2 * w_min, l_min)
-        dummy = device(model, w_min, l_min)
-        table = tables.get(model, "tt")
-        # channel charge at V_Q: NMOS gate at the supply; PMOS gate at avss with its bulk on avdd,
-        # whose threshold only grows with that source-bulk voltage, so it is read at none
-        if model == NMOS:
-            vgs, vsb = vdd - v_q, v_q
-        else:
-            vgs, vsb = v_q, 0.0
-        vth = table.at("vth", part["w"], part["l"], vgs, SWITCH_VDS, vsb)
-        if vgs > vth:
-            cgg = table.at("cgg", part["w"], part["l"], vgs, SWITCH_VDS, vsb)
-            charge_fc = cgg * (vgs - vth) * 1e15
-            state = "on" if model == NMOS else (
-                f"at most this: read with no source-bulk voltage, since its {vdd - v_q:.2f} V lie outside the tables")
-        else:
-            charge_fc = 0.0
-            state = f"off at V_Q: {vgs:.2f} V of gate drive against a threshold of {vth:.2f} V or more"
-        halves[half] = {"switch": part, "dummy": dummy,
-                        "predicted": {"channel_charge_fc": round(charge_fc, 4), "state": state,
-                                      "net_charge_fc_without_mismatch": 0.0}}
+        halves[half] = {"switch": device(model, 2 * w_min, l_min), "dummy": device(model, w_min, l_min)}
     return {
         "halves": halves,
         "why": "twice the least width, so that a dummy of half its width is drawable",
@@ -466,7 +445,7 @@ def size(spec, tables):
         "capacitors": capacitors,
         "gain_stage": stage,
         "exchange_switch": size_exchange_switch(tables, spec, capacitors),
-        "autozero_switch": size_autozero_switch(tables, stage),
+        "autozero_switch": size_autozero_switch(),
     }
 
 

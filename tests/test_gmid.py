@@ -203,3 +203,6 @@ def test_table_agrees_with_a_direct_operating_point_off_the_grid(fine_nmos, tmp_
     direct = gmid.operating_point("sg13_hv_nmos", render.corners()["tt"], vgs=vgs, folder=tmp_path, **point)
     assert fine_nmos.at_current("gm_id", 1e-6, **point) == pytest.approx(direct["gm_id"], rel=0.02)
     assert 1e-6 == pytest.approx(direct["id"], rel=0.02)
+    # gm/gds reads coarser near the edge of saturation, but never by a factor of 2
+    assert fine_nmos.at_current("gm_gds", 1e-6, **point) == pytest.approx(direct["gm_gds"], rel=0.10)
+    assert fine_nmos.at_current("cgg_w", 1e-6, **point) == pytest.approx(direct["cgg_w"], rel=0.02)

@@ -9,6 +9,8 @@ from dampix import cli, predict, runner
 @pytest.mark.parametrize("figure, base, inside, outside", [
     ("dc_gain_db", 80.0, 2.99, 3.01),
     ("trip_v", 0.70, 0.0299, 0.0301),
+    ("input_drain_v", 0.35, 0.0299, 0.0301),
+    ("source_drain_v", 2.70, 0.0299, 0.0301),
 ])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_absolute_tolerance(figure, base, inside, outside, sense):
@@ -16,7 +18,7 @@ def test_absolute_tolerance(figure, base, inside, outside, sense):
     assert not predict.judge(figure, base + sense * outside, base)[1]
 
 
-@pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("sigma_vq_mv", 0.20)])
+@pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("tau_ns", 0.25), ("sigma_vq_mv", 0.20)])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_relative_tolerance_is_of_the_simulated_value(figure, tolerance, sense):
     simulated = 1000.0
@@ -92,7 +94,9 @@ def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
     status = cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--samples", "8"])
     out = capsys.readouterr().out
     assert status in (0, 1)
-    assert out.count("dc_gain_db") == 3 and out.count("ron_ohm") == 3 and out.count("sigma_vq_mv") == 1
+    for figure in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v", "ron_ohm", "tau_ns"):
+        assert out.count(figure) == 3, figure
+    assert out.count("sigma_vq_mv") == 1
     assert ("predict: PASS" in out) == (status == 0)
 
 

@@ -144,8 +144,9 @@ The exchange switch is the narrowest NMOS of least length whose time constant wi
 a phase (45 ns less the 2 ns gap) to `settle_residual`, at the top of the state range (1.5 V)
 with the gate at the corner's supply. The least width settles to 1e-42 at ss_hot, so it stands.
 The auto-zero switch is a transmission gate whose halves are twice the least width (0.6 um), so
-that a dummy of half width (0.3 um) can be drawn. Its PMOS half is off at V_Q (0.70 V of gate
-drive); its predicted channel charge is read without body bias and bounds the true one from above.
+that a dummy of half width (0.3 um) can be drawn. Its predicted offset without mismatch is 0 mV,
+because each dummy takes back the half of its switch's channel charge that reaches the input. The
+comparator bench, which will hold that figure within 1 mV, is not built yet.
 
 ### Default sizes
 
@@ -174,18 +175,28 @@ The hand-sized stage had an input of W 4 um, L 4 um and a source of W 1 um, L 2 
 | --- | --- | ---: | ---: | ---: | ---: |
 | dc_gain_db | tt | 84.03 | 84.39 | -0.36 dB | 3 dB |
 | trip_v | tt | 0.6999 | 0.6990 | +0.9 mV | 30 mV |
+| input_drain_v | tt | 0.3504 | 0.3494 | +1.0 mV | 30 mV |
+| source_drain_v | tt | 2.7046 | 2.7058 | -1.2 mV | 30 mV |
 | ron_ohm | tt | 10295 | 10295 | 0.0 % | 25 % |
+| tau_ns | tt | 0.2112 | 0.2181 | -3.1 % | 25 % |
 | dc_gain_db | ss_hot | 84.18 | 84.62 | -0.44 dB | 3 dB |
 | trip_v | ss_hot | 0.7005 | 0.6996 | +0.9 mV | 30 mV |
+| input_drain_v | ss_hot | 0.3793 | 0.3781 | +1.2 mV | 30 mV |
+| source_drain_v | ss_hot | 2.3335 | 2.3346 | -1.1 mV | 30 mV |
 | ron_ohm | ss_hot | 21668 | 21668 | 0.0 % | 25 % |
+| tau_ns | ss_hot | 0.4446 | 0.4626 | -3.9 % | 25 % |
 | dc_gain_db | ff_cold | 83.25 | 82.88 | +0.37 dB | 3 dB |
 | trip_v | ff_cold | 0.6969 | 0.6962 | +0.7 mV | 30 mV |
+| input_drain_v | ff_cold | 0.3112 | 0.3103 | +0.9 mV | 30 mV |
+| source_drain_v | ff_cold | 3.0825 | 3.0824 | +0.1 mV | 30 mV |
 | ron_ohm | ff_cold | 5608 | 5608 | 0.0 % | 25 % |
+| tau_ns | ff_cold | 0.1151 | 0.1184 | -2.8 % | 25 % |
 | sigma_vq_mv | tt | 0.7996 | 0.834 | -4.1 % | 20 % |
 
 The switch's on-resistance is read at 10 mV across it, a point that lies on the tables' grid in
 every axis, so the table and the `.op` agree to rounding; the check still catches a swapped width
-and length or a wrong body voltage. The Monte Carlo runs two stages on one set of bias mirrors and
+and length or a wrong body voltage. The time constant is read from a 20 mV step through the
+switch onto C_E at the top of the state range, where the switch's own junctions add 3 % to 4 %. The Monte Carlo runs two stages on one set of bias mirrors and
 takes the sigma of their difference over the root of 2, so that the mirrors' own mismatch, which
 moves both stages alike, stays out as it does between a cell and its replica. A sigma from 40
 samples scatters by about 11 %, so the simulated 0.834 mV does not show that the 0.8 mV target
@@ -219,3 +230,14 @@ The specification's keys are all required, and an unknown or misspelled key, a v
 ## Run times
 
 Measured on this machine (8 cores) unless said otherwise.
+
+| Step | Time |
+| --- | --- |
+| `make tables`, 8 workers | 56.6 s (203 s of processor time) |
+| `dampix tables --workers 2` | 102 s |
+| `make size` | about 1.5 s |
+| `make predict`, 19 predictions | about 3 s |
+| `.ci/run` on a clean clone, whole | 122 s (install 30 s, tests 32 s, build with tables 42 s, predict 2 s, signoff 16 s) |
+
+The CI figures are from the first commit of this note, before the node-voltage and time-constant
+rows were added to `dampix predict`.
