@@ -1,11 +1,4 @@
-"""gm/ID tables of the kit's 3.3 V transistors, swept with ngspice, and lookups with interpolation.
-
-`build()` writes one table for each device and corner into a folder (by default `build/gmid/`):
-drain current, gm, gds, gmb, gate capacitance and threshold over finger width, length, source-bulk,
-drain-source and gate-source voltage. A PMOS is swept with negated voltages, so every table holds
-magnitudes. The kit's mismatch coefficients are read once from its mismatch section and kept beside
-the tables.
-"""
+"""gm/ID tables of the kit's 3.3 V transistors, swept with ngspice, and lookups with interpolation."""
 
 import itertools
 import json

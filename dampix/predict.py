@@ -1,14 +1,4 @@
-"""Holds the sizing's predictions against ngspice on the schematic.
-
-| Figure | Held against | Tolerance |
-| --- | --- | --- |
-| gain-stage DC gain, each corner | the gain bench, open loop | 3 dB |
-| input trip voltage (auto-zero level), each corner | .op of the auto-zeroed stage | 30 mV |
-| input and source drain voltages, each corner | .op of the auto-zeroed stage | 30 mV |
-| exchange-switch on-resistance, each corner | .op of the switch | 25 % of the simulated value |
-| exchange-switch time constant with C_E, each corner | a transient of one step through the switch | 25 % |
-| sigma of V_Q | 40-seed Monte Carlo at tt: two stages on shared bias lines, sigma of the difference / sqrt 2 | 20 % of the simulated value |
-"""
+"""Holds the sizing's predictions against ngspice on the schematic."""
 
 import math
 import statistics

@@ -1,21 +1,4 @@
-"""Sizing of the gain stage, the exchange switch and the auto-zero switch.
-
-`size()` turns the specification and the gm/ID tables into one sized design. Every sized part
-carries the figures that it is predicted to give; `dampix predict` holds them against ngspice.
-
-The gain stage is a cascoded common-source stage: NMOS input and cascode, PMOS cascode and source.
-Its auto-zero level V_Q is the input's gate voltage at the bias current. The steps:
-
-1. The PMOS source is as long as one finger may be, because its threshold mismatch reaches the
-   input through g_m,p / g_m,n, which in strong inversion falls with length alone. Its width is the
-   narrowest of the table's widths whose sigma of V_Q lies within 2 % of the least. The kit's
-   width mismatch (3 nm whatever the width) makes a narrow source cost more than its threshold.
-2. The input's area follows from its threshold mismatch and what sigma of V_Q the source leaves;
-   its aspect from the trip voltage at tt. The two are found together, because g_m,n moves with both.
-3. The cascodes take the widths of the devices below them, and the shortest length of the tables
-   that gives the least DC gain at every corner. The bench's bias diodes are sized for each length:
-   vcn puts the input's drain at half of V_Q, vcp leaves the source 0.2 V above its overdrive.
-"""
+"""Sizing of the gain stage, the exchange switch and the auto-zero switch from the gm/ID tables."""
 
 import math
 

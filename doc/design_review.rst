@@ -6,8 +6,9 @@ SG13G2 3.3 V devices. Each pixel value is written by CDS onto its state capacito
 switched exchange capacitors, and converted by a single-slope comparator that reuses the cell's
 cascoded gain stage.
 
-The plan was reviewed twice, both times by reading and hand calculation. We list what each review
-found, what the plan does about it and which test or run covers it. Today the gain bench, the
+The plan was reviewed twice, both times by reading and hand calculation, and the sized gain stage
+once more, with ngspice. We list what each review found, what the plan does about it and which
+test or run covers it. Today the gain bench, the sizing engine with its predictions, the
 ``dampix check-guard`` layout script and the network model exist. None of the tests that the first
 review names has been written yet. The network model reproduces the figures of the second and
 third findings (see the network model note).
@@ -157,12 +158,92 @@ Rules for the parts still to be built
   255. The ramp covers 272 LSB in 27.2 us at 10 MHz, and the conversion time in the plan's signal
   table follows it.
 
+Sized gain stage
+----------------
+
+The sizing engine replaced the hand-sized stage (input W 4 um L 4 um, PMOS source W 1 um L 2 um)
+with an input of W 9.72 um L 9.36 um and a source of W 4 um L 10 um, for a sigma of V_Q of
+0.8 mV. It also brought a Monte Carlo scheme for that sigma: two auto-zeroed stages on one set of
+bias mirrors, with the sigma of their difference over the root of 2. A reviewer with no part in
+either change was given the requirements, the plan and the sized design, and worked the read path,
+the replica and the new scheme at every corner with ngspice and by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 34 16
+
+   * - Case
+     - Status
+     - Figure
+     - Shown by
+   * - A replica drawn as single devices four times as wide as the stage's does not sit at the
+       stage's V_Q, because the kit's current per width changes with width. The pair scheme cannot
+       see this by construction.
+     - Fails the offset row if built so
+     - With no mismatch the stage sits 3.19 mV (tt), 3.05 mV (ss_hot) and 3.46 mV (ff_cold) from
+       the wide replica and less than 0.01 uV from four copies of its own devices (m=4). Under
+       mismatch at tt the wide replica gives a mean of 3.15 mV and a mean plus 3 sigma of
+       5.69 mV, against 5 mV.
+     - ``run.py replica_drawing`` and ``run.py replica_mismatch``
+   * - The pair scheme must measure what the offset budget needs, which is the stage minus a
+       four-times replica on shared bias lines.
+     - Holds
+     - Seeds 1 to 40 at tt: the pair gives 0.834 mV for one stage, 0.932 mV once scaled by the
+       root of 1.25, and stage minus a replica of four copies reads 0.997 mV with a mean of
+       -0.11 mV and a mean plus 3 sigma of 3.10 mV. The reviewer's run of seeds 1 to 400 gave
+       0.829 mV, 0.927 mV and 0.952 mV. The mirrors move one stage by 0.29 mV but cancel to
+       0.011 mV between stage and replica.
+     - ``run.py replica_mismatch``, and the reviewer's 400-seed deck
+   * - The larger input loads the read. The input falls less for a state, and the comparator sees
+       less of the ramp, so it runs on longer after the crossing.
+     - Holds
+     - Input capacitance at V_Q is 243 fF to 273 fF from 100 kHz to 1 MHz (47 fF for the hand
+       stage). A white state takes the input 0.37 V below V_Q and the clamp level to 0.24 V at
+       the lowest (ff_cold); the hand stage reached 0.13 V there, below the 0.15 V floor. The ramp
+       reaches the input with a factor of 0.32 to 0.33, and the run-on after the crossing is
+       9.2 LSB to 10.5 LSB, against 16 LSB of end margin.
+     - The reviewer's .ac and read transients with ideal C, C_F and switches
+   * - The trip sits early by a fixed amount, because at the crossing the output is still near a
+       rail and the input's drain is not where auto-zero left it.
+     - Holds
+     - 0.15 LSB to 0.22 LSB (0.6 mV to 0.86 mV) early at every level and corner, 0.03 LSB for the
+       hand stage. The reference trip cancels it in the codes, and offset_mv will carry it.
+     - The reviewer's read transients
+   * - The noise budget leaves out the auto-zero sample, which the larger input makes larger.
+     - To redo with the cds and noise benches
+     - kT/C on C_F (235 uV), the write sample (about 300 uV) and the auto-zero sample (about
+       225 uV) add to about 440 uV, under the 500 uV stretch row but above the plan's 360 uV.
+       The write loop's output noise from 100 kHz to 10 GHz is 296 uV at tt and 324 uV at
+       ss_hot, no worse than the hand stage.
+     - The reviewer's .noise run and hand calculation
+
+The same reviewer found the rest of the resized stage sound at its worst corner: 77.8 dB of gain
+with the output at 0.5 V at ss_hot, a write loop with 82 degrees of phase margin and a unity-gain
+frequency of 2.3 MHz to 2.9 MHz (about 0.55 us for a write, calculated), and auto-zero settling to
+0.1 mV within 0.42 us at ss_hot. The reviewer's decks other than the two committed cases were
+not kept in the repository.
+
+Rules for the read and conversion
+---------------------------------
+
+- The replica that sets ``vpl`` is drawn as four copies of the stage's own devices (m=4, or
+  fingers of the stage's width), never as single devices four times as wide. The comparator
+  bench draws it so.
+- The plan's input fall in the read becomes 0.37 V for a white state and 0.45 V at the clamp
+  level, from the transient (the input device turns off as the input falls, so the effective
+  input capacitance over the fall is about 165 fF, not 256 fF). The comparator sees 0.32 to 0.33
+  of the ramp.
+- The ripple bench shows the trip shift on the ramp scale, which is 1 / 0.33 times the shift at
+  the stage input, so the plan's 1 mV at the input becomes about 3.1 mV against 3.9 mV.
+- The auto-zero window is at least 0.5 us.
+
 Runs
 ----
 
-The decks are in ``tests/cases/review/``. They run on the schematic of ``dampix_gain`` as the
-package renders it today (input NMOS W 4 um L 4 um, 1 uA) with the gain bench's mirror sizes, in
-ngspice 45 with one thread. The runner gives each run its own folder and takes the corners from
+The decks are in ``tests/cases/review/``. The cases of the second review run on the hand-sized
+stage (input NMOS W 4 um L 4 um, 1 uA, ``tests/cases/hand_sizing.json``) and the replica cases on
+the sized stage (``tests/cases/sized_stage.json``), each with its own bias mirrors, in ngspice 45
+with one thread. The runner gives each run its own folder and takes the corners from
 the locked limits::
 
    .venv/bin/python tests/cases/review/run.py --runs RUNS

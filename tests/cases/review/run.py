@@ -11,6 +11,7 @@ from dampix import gain_stage, render, runner
 
 HERE = Path(__file__).resolve().parent
 HAND_SIZING = HERE.parent / "hand_sizing.json"
+SIZED_STAGE = HERE.parent / "sized_stage.json"
 LSB_MV = 1000.0 / 256
 SAMPLES = 40
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -28,19 +29,21 @@ LEAK_FIGURES = [
     "fall_four_error_mv",
 ]
 VQ_FIGURES = ["vq_stage_v", "vq_replica_v", "vq_stage_own_v", "vq_replica_own_v"]
+REPLICA_FIGURES = ["vq_stage_v", "copies_offset_mv", "wide_offset_mv"]
+REPLICA_MISMATCH_FIGURES = ["pair_mv", "copies_mv", "wide_mv"]
 
 
 class RunError(RuntimeError):
     pass
 
 
-def prepare(folder, deck, corner, section):
+def prepare(folder, deck, corner, section, sizing=HAND_SIZING):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(HERE / deck, folder / deck)
-    # the review ran on the hand-sized stage, which these cases keep
-    (folder / "dampix_gain.spice").write_text(render.gain_cell(gain_stage.load(HAND_SIZING)))
+    # the second review ran on the hand-sized stage, which its cases keep
+    (folder / "dampix_gain.spice").write_text(render.gain_cell(gain_stage.load(sizing)))
     (folder / "corner.spi").write_text(
         f".lib cornerMOShv.lib {section}\n.temp {corner.temp}\n.param vdd={corner.vdd}\n"
     )
@@ -108,9 +111,64 @@ def vq_mismatch(runs, corner):
     return lines
 
 
+def replicas(sizing):
+    """A replica of four copies of the stage's devices (m=4) and one of single devices four times
+    as wide, and the bench's mirrors, as SPICE text."""
+    devices, bias = gain_stage.from_sizing(gain_stage.load(sizing))
+    pins = {"input": "mid in avss avss", "ncascode": "out vcn mid avss", "pcascode": "out vcp src avdd",
+            "source": "src vbp avdd avdd"}
+    lines = []
+    for name, width, copies in (("replica_copies", 1, 4), ("replica_wide", 4, 1)):
+        lines.append(f".subckt {name} in out vbp vcp vcn avdd avss")
+        for role, device in devices.items():
+            lines.append(f"X{role} {pins[role]} {device['model']} w={width * device['w']:g}u l={device['l']:g}u "
+                         f"ng=1 m={copies}")
+        lines.append(f".ends {name}")
+    mirrors = [
+        "Ibp vbp 0 1u", f"XBP vbp vbp avdd avdd {bias['vbp']['model']} w={bias['vbp']['w']:g}u l={bias['vbp']['l']:g}u ng=1 m=1",
+        "Icp vcp 0 1u", f"XCP vcp vcp avdd avdd {bias['vcp']['model']} w={bias['vcp']['w']:g}u l={bias['vcp']['l']:g}u ng=1 m=1",
+        "Icn avdd vcn 1u", f"XCN vcn vcn 0 0 {bias['vcn']['model']} w={bias['vcn']['w']:g}u l={bias['vcn']['l']:g}u ng=1 m=1",
+    ]
+    return "\n".join(lines) + "\n", "\n".join(mirrors) + "\n"
+
+
+def prepare_replicas(folder, deck, corner, section):
+    prepare(folder, deck, corner, section, SIZED_STAGE)
+    replica_text, mirror_text = replicas(SIZED_STAGE)
+    (folder / "replicas.spice").write_text(replica_text)
+    (folder / "mirrors.spice").write_text(mirror_text)
+
+
+def replica_drawing(runs, corner):
+    folder = runs / f"replica_drawing-{corner.name}"
+    prepare_replicas(folder, "replica_drawing.sp", corner, f"mos_{corner.process}")
+    figures = simulate(folder, "replica_drawing.sp", REPLICA_FIGURES, 1)
+    return [f"replica_drawing.{corner.name}.{key} = {values[0]:.4g}" for key, values in figures.items()]
+
+
+def replica_mismatch(runs, corner):
+    folder = runs / f"replica_mismatch-{corner.name}"
+    prepare_replicas(folder, "replica_mismatch.sp", corner, f"mos_{corner.process}_mismatch")
+    figures = simulate(folder, "replica_mismatch.sp", REPLICA_MISMATCH_FIGURES, SAMPLES)
+
+    # ONE STAGE FROM THE PAIR, AND STAGE MINUS EACH REPLICA, IN MV
+    pair = statistics.stdev(figures["pair_mv"]) / 2 ** 0.5
+    lines = [f"replica_mismatch.{corner.name}.stage_sigma_from_pair_mv = {pair:.3f}",
+             f"replica_mismatch.{corner.name}.pair_times_root_1p25_mv = {pair * 1.25 ** 0.5:.3f}"]
+    for key in ("copies", "wide"):
+        values = figures[f"{key}_mv"]
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        lines.append(f"replica_mismatch.{corner.name}.{key}_mean_mv = {mean:.3f}")
+        lines.append(f"replica_mismatch.{corner.name}.{key}_sigma_mv = {sigma:.3f}")
+        lines.append(f"replica_mismatch.{corner.name}.{key}_mean_3sigma_mv = {abs(mean) + 3 * sigma:.2f}")
+    return lines
+
+
 CASES = {
     "switch_leak": (switch_leak, ["tt", "ss_hot", "ff_cold"]),
     "vq_mismatch": (vq_mismatch, ["tt"]),
+    "replica_drawing": (replica_drawing, ["tt", "ss_hot", "ff_cold"]),
+    "replica_mismatch": (replica_mismatch, ["tt"]),
 }
 
 
