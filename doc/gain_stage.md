@@ -66,7 +66,8 @@ mirrors. In the first the loop is closed for DC through a buffered 1 GOhm resist
 capacitor drives the input, so that `dc_gain_db` is the open-loop gain at 1 Hz. The second is
 the CDS write loop (C = 236 fF at the input, C_F = 236 fF as feedback, 50 fF on the output).
 Its loop is broken at the gate and measured with voltage and then current injection, because the
-input's gate capacitance (about 42 fF) is not small against the capacitor network. Each stage
+input capacitance (about 255 fF at tt from 100 kHz up) is not small against the capacitor
+network. Each stage
 has its own 0 V source in its `avdd` pin.
 
 | Corner | dc_gain_db | loop_gain_db | phase_margin_deg |
@@ -77,12 +78,16 @@ has its own 0 V source in its `avdd` pin.
 
 These are schematic figures from `signoff sim signoff/dampix_cell.toml gain --schematic` on the
 sized stage. The loop gain lies about 18 dB below the open-loop gain, against 10 dB for the
-hand-sized stage. The larger input is the expected cause, since its gate capacitance and its
-Miller capacitance (the gate-drain capacitance seen through the cascode's finite isolation, times
-the stage gain) divide the feedback C_F / (C + C_F + C_in); the input capacitance of the sized
-stage was not measured. On the hand-sized stage a 0 V source in series with the gate
-of the open-loop copy, at tt, read an input capacitance of 268 fF at 10 Hz and 47 fF at 1 MHz;
-that reading was not repeated on the sized stage.
+hand-sized stage, because the larger input divides the feedback C_F / (C + C_F + C_in). Below
+the output pole the input capacitance is mostly Miller charge on the gate-drain overlap, seen
+through the cascode's finite isolation and times the stage gain. A 0 V source in series with the
+gate of an open-loop copy, in the review of the sized stage (the design review), read:
+
+| Corner | Sized, 10 Hz | Sized, 100 kHz | Sized, 1 MHz | Hand-sized, 10 Hz | Hand-sized, 1 MHz |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| tt | 1489 fF | 256 fF | 255 fF | 267 fF | 47.3 fF |
+| ss_hot | 1518 fF | 243 fF | 243 fF | 289 fF | 45.2 fF |
+| ff_cold | 1330 fF | 273 fF | 272 fF | 230 fF | 50.6 fF |
 
 ## Layout
 
