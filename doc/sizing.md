@@ -237,7 +237,7 @@ Measured on this machine (8 cores) unless said otherwise.
 | `dampix tables --workers 2` | 102 s |
 | `make size` | about 1.5 s |
 | `make predict`, 19 predictions | about 3 s |
-| `.ci/run` on a clean clone, whole | 122 s (install 30 s, tests 32 s, build with tables 42 s, predict 2 s, signoff 16 s) |
+| `.ci/run` on a clean clone, whole | 137 s (install 32 s, tests 39 s, build with tables 50 s, predict 3 s, signoff 13 s) |
 
-The CI figures are from the first commit of this note, before the node-voltage and time-constant
-rows were added to `dampix predict`.
+The CI figures are from a clean clone of the commit "Review cases share their replica set-up",
+beside a copy of the shared folder, with an empty HOME.
