@@ -176,7 +176,9 @@ def size_source(tables, mismatch, current, trip_v):
         found.append((sigma_vq_mv(mismatch, parts, gm_n, gm_p, current), w))
     if not found:
         raise SizingError(f"gain_stage.bias_ua: no PMOS source of {FINGER_MAX:g} um carries {current * 1e6:g} uA")
-    return device(PMOS, narrowest_within(found, SOURCE_TIE), FINGER_MAX)
+    source = device(PMOS, narrowest_within(found, SOURCE_TIE), FINGER_MAX)
+    source["candidates"] = [{"w": w, "sigma_vq_mv": round(sigma, 4)} for sigma, w in found]
+    return source
 
 
 def narrowest_within(found, tie):
@@ -282,6 +284,7 @@ def size_gain_stage(tables, spec):
     target = spec["gain_stage"]["min_gain_db"]
     mismatch = tables.mismatch
     source = size_source(tables, mismatch, current, spec["gain_stage"]["trip_v"])
+    candidates = source.pop("candidates")
     input_device = size_input(tables, mismatch, source, current, spec)
     corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
     found = {}
@@ -333,6 +336,7 @@ def size_gain_stage(tables, spec):
     parts["source"]["predicted"] = {
         "sigma_vth_referred_mv": round(gm_p / gm_n * mm[PMOS]["a_vth_mv_um"] / math.sqrt(source["w"] * source["l"]), 4),
         "why": "longest length; the narrowest width of the tables within 2 % of the least sigma of V_Q",
+        "candidates_beside_largest_input": candidates,
     }
     for role in ("ncascode", "pcascode"):
         parts[role]["predicted"] = {"why": "shortest length of the tables with gain_stage.min_gain_db at every corner",

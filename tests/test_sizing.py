@@ -195,3 +195,9 @@ def test_size_command_fails_on_a_bad_specification(small_tables_folder, tmp_path
 def test_size_command_fails_without_tables(tmp_path, capsys):
     assert cli.main(["size", "--tables", str(tmp_path / "none"), "--out", str(tmp_path / "sizing.json")]) == 1
     assert "make tables" in capsys.readouterr().out
+
+
+def test_source_records_its_candidates(sized):
+    candidates = sized["gain_stage"]["devices"]["source"]["predicted"]["candidates_beside_largest_input"]
+    chosen = sized["gain_stage"]["devices"]["source"]["w"]
+    assert chosen == sizing.narrowest_within([(entry["sigma_vq_mv"], entry["w"]) for entry in candidates], 0.02)

@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import re
 import shutil
 import statistics
 import sys
@@ -14,7 +13,6 @@ HAND_SIZING = HERE.parent / "hand_sizing.json"
 SIZED_STAGE = HERE.parent / "sized_stage.json"
 LSB_MV = 1000.0 / 256
 SAMPLES = 40
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 LEAK_FIGURES = [
     "vq_v",
@@ -50,25 +48,13 @@ def prepare(folder, deck, corner, section, sizing=HAND_SIZING):
 
 
 def simulate(folder, deck, names, count):
-    # Samples print the same names again, so the output is read here, not from the runner's figures.
+    # Samples print the same names again, so the output is read as series, not as the runner's figures.
     stem = Path(deck).stem
     try:
         runner.run((folder / deck).read_text(), folder, stem)
+        return runner.series((folder / f"{stem}.out").read_text(), names, count)
     except runner.SimulationError as error:
-        raise RunError(str(error)) from error
-
-    figures = {key: [] for key in names}
-    for line in (folder / f"{stem}.out").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in figures:
-            try:
-                figures[match[1]].append(float(match[2]))
-            except ValueError as error:
-                raise RunError(f"{folder / deck}: unparsed line {line!r}") from error
-    for key, values in figures.items():
-        if len(values) != count:
-            raise RunError(f"{folder / deck}: {key} printed {len(values)} times, expected {count}")
-    return figures
+        raise RunError(f"{folder / deck}: {error}") from error
 
 
 def switch_leak(runs, corner):

@@ -32,14 +32,25 @@ drain and bulk nodes; it loops over the drain voltages and sweeps the gate in a 
 The 36 decks run in a pool as wide as the cores, each in its own folder with one thread, and
 spicelib reads their raw files. Each point keeps the drain current, g_m, g_ds, g_mb, the gate
 capacitance and the threshold of the PSP model. Cgg is the model's intrinsic `cgg` plus both
-overlaps; the gate-bulk overlap is not among the model's outputs and is left out (a 1 MHz AC
-reading at W 1 um, L 1 um, 1 V gave 3.83 fF against 3.56 fF from the three terms). The tables
+overlaps; the gate-bulk overlap is not among the model's outputs and is left out (3.56 fF from
+the three terms against 3.83 fF from a 1 MHz AC reading at W 1 um, L 1 um, 1 V). The tables
 take about 150 MB as float32.
 
 Width is a grid axis because the kit's NMOS carries the most current per width at W = 1 um and
-less on either side (a current of 5.67e-8 A per um at W 1 um, 4.47e-8 at 1.5 um and 3.60e-8 at
-10 um, at L 1.2 um, V_GS 0.7 V), which a coarser width grid misses by 15 %. Short lengths lie
-close for the same reason: the threshold bends there.
+less on either side, at a nearly constant threshold:
+
+| W um | I_D / W, A per um | Vth V |
+| ---: | ---: | ---: |
+| 0.3 | 4.33e-08 | 0.7463 |
+| 0.6 | 5.33e-08 | 0.7387 |
+| 1 | 5.67e-08 | 0.7368 |
+| 1.2 | 4.96e-08 | 0.7364 |
+| 1.5 | 4.47e-08 | 0.7362 |
+| 4 | 3.74e-08 | 0.7359 |
+| 10 | 3.6e-08 | 0.7361 |
+
+These are single-device `.op` runs at L 1.2 um, V_GS 0.7 V, V_DS 0.6 V and V_SB 0.5 V, at tt.
+Short lengths lie close in the grid because the threshold bends there.
 
 Build time, from the index that `dampix tables` writes: 56.6 s with 8 workers on this machine,
 for 203 s of processor time; with `--workers 2` (the CI machine's cores) it took the time given
@@ -52,12 +63,13 @@ in log W, log L and the three voltages, on the logarithm of currents, conductanc
 capacitances. `Table.at_current` reads a quantity at a given drain current: on each of the 16
 grid lines around the point it first finds the gate voltage that carries the same current per
 width, reads the quantity there, and then interpolates. Devices at one current density resemble
-each other far more than at one gate voltage: at W 0.8 um, L 1.3 um, V_SB 0.37 V the fixed-voltage
-lookup missed the current by 11 % and the fixed-current lookup by 5 %. The sizing uses the
-fixed-current lookup throughout.
+each other more than at one gate voltage: at the first point of the table below (0.1 uA) the
+fixed-voltage lookup misses the current by 10.1 % and the fixed-current lookup by 6.7 %. The
+sizing uses the fixed-current lookup throughout.
 
-Accuracy against a direct `.op` of the single device at off-grid points, at tt, written by
-`doc/gmid_accuracy.py` on the tables of this commit. The first figure column is the current
+The tables of this section, the width table and the Cgg reading above are written by
+`doc/gmid_accuracy.py` on the tables of this commit. Accuracy against a direct `.op` of the
+single device at off-grid points, at tt: The first figure column is the current
 that the `.op` finds at the gate voltage that the table gives for the current asked; the others
 are the table's value over the `.op`'s, minus one.
 
@@ -106,7 +118,8 @@ over the root of W L and its drawn W and L with a fixed sigma:
 | sg13_hv_pmos | 4.5 mV um | 0.4 % um | 3 nm | 3 nm |
 
 The fixed 3 nm of width is the surprise: it gives a PMOS source of W 0.3 um a current-factor
-mismatch of 1 %, which reaches V_Q as 0.95 mV, more than its threshold does.
+mismatch of 1 %, which makes a narrow source cost more offset than its threshold does (the
+candidate widths below).
 
 ## Sizing
 
@@ -127,8 +140,10 @@ cascodes' mismatch is divided by their own gain and left out.
 
 1. The PMOS source is 10 um long, the longest finger of the tables, because in strong inversion
    its share (g_m,p/g_m,n)^2 A_Vth,p^2 / (W L)_p depends on L alone. Its width is the narrowest of
-   the table widths whose sigma of V_Q lies within 2 % of the least; at the default that is 4 um
-   (0.770 mV beside an input of 10 um by 10 um, against 0.761 mV at 10 um and 0.778 mV at 2.5 um).
+   the table widths whose sigma of V_Q lies within 2 % of the least. `dampix size` records each
+   candidate beside an input of 10 um by 10 um. At the default these are 1.230 mV at W 0.3 um,
+   0.826 mV at 1 um, 0.778 mV at 2.5 um, 0.770 mV at 4 um and 0.761 mV at 10 um, so the source is
+   4 um wide.
 2. The input's area and aspect are found together: the aspect puts V_Q at `trip_v` at tt, and the
    area leaves the threshold terms what the source and the width terms leave of `sigma_vq_mv`.
 3. The cascodes take the widths of the devices below them and the shortest table length that
@@ -142,7 +157,7 @@ cascodes' mismatch is divided by their own gain and left out.
 
 The exchange switch is the narrowest NMOS of least length whose time constant with C_E settles
 a phase (45 ns less the 2 ns gap) to `settle_residual`, at the top of the state range (1.5 V)
-with the gate at the corner's supply. The least width settles to 1e-42 at ss_hot, so it stands.
+with the gate at the corner's supply. The least width settles to 1e-42 at ss_hot (`dampix size`), so it stands.
 The auto-zero switch is a transmission gate whose halves are twice the least width (0.6 um), so
 that a dummy of half width (0.3 um) can be drawn. Its predicted offset without mismatch is 0 mV,
 because each dummy takes back the half of its switch's channel charge that reaches the input. The
@@ -211,8 +226,7 @@ therefore takes the sigma of V_Q from 2.39 mV to 0.83 mV in the Monte Carlo.
 `signoff run signoff/dampix_cell.toml` on the sized layout: DRC clean, LVS match, 20.4 fF of
 extracted wiring, a cell of 501.12 um2, and dc_gain of 84.39 dB at tt, 84.62 dB at ss_hot and
 82.88 dB at ff_cold (limit 60 dB). With the NMOS cascode shorted (`cascode_short`) the gain is
-56.13 dB to 56.73 dB: the long input alone has a gm/gds of about 670 at 0.7 V, 56.5 dB, which
-leaves 3.5 dB between the fault and the limit.
+56.13 dB to 56.73 dB, set by the long input's own gm/gds, 3.3 dB to 3.9 dB below the limit.
 
 ## Specifications the engine refuses
 
@@ -221,7 +235,7 @@ The specification's keys are all required, and an unknown or misspelled key, a v
 `dampix size` names the key that it cannot meet:
 
 - `gain_stage.sigma_vq_mv` that needs more input than one finger of 10 um by 10 um, or than the
-  largest input that still trips at `trip_v` (about 94 um2 at 0.70 V, where the aspect is pinned
+  largest input that still trips at `trip_v` (a little under 100 um2 at 0.70 V, where the aspect is pinned
   near 1);
 - `gain_stage.min_gain_db` that no cascode length reaches at every corner, with the best gain;
 - `gain_stage.trip_v` that no aspect of the input reaches;
