@@ -19,7 +19,7 @@ build/gmid/index.json: dampix/gmid.py dampix/templates/tables/sweep.sp.j2 signof
 
 size: build/sizing.json
 
-build/sizing.json: build/gmid/index.json spec/dampix_cell.toml dampix/sizing.py dampix/spec.py | $(PYTHON)
+build/sizing.json: build/gmid/index.json spec/dampix_cell.toml dampix/sizing.py dampix/spec.py dampix/equations.py dampix/parasitics.py dampix/cmim.py dampix/templates/tables/terminals.sp.j2 | $(PYTHON)
 	$(PYTHON) -m dampix size --out $@
 
 netlist: build/sizing.json

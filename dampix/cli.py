@@ -11,7 +11,7 @@ def netlist(arguments):
 
     try:
         written = render.write_all(arguments.build, arguments.spec)
-    except (render.specification.SpecError, gain_stage.SizingFileError) as error:
+    except (render.specification.SpecError, gain_stage.SizingFileError, render.diffusion.MeasureError) as error:
         print(f"netlist: FAIL: {error}")
         return 1
     for path in written:
@@ -48,12 +48,13 @@ def tables(arguments):
 
 
 def size(arguments):
-    from dampix import gmid, sizing
+    from dampix import cmim, gmid, parasitics, runner, sizing
 
     try:
         spec, found = sizing.load_spec_and_tables(arguments.spec, arguments.tables)
         sized = sizing.size(spec, found)
-    except (sizing.SizingError, gmid.GmidError, render.specification.SpecError) as error:
+    except (sizing.SizingError, gmid.GmidError, render.specification.SpecError, cmim.CmimError,
+            parasitics.ParasiticError, runner.SimulationError) as error:
         print(f"size: FAIL: {error}")
         return 1
     out = Path(arguments.out)
@@ -80,9 +81,42 @@ def predict(arguments):
         print(line)
     missed = [row for row in table if not row["ok"]]
     if missed:
+        for figure in dict.fromkeys(row["figure"] for row in missed):
+            where = ", ".join(row["corner"] for row in missed if row["figure"] == figure)
+            print(f"predict: MISS {figure} at {where}")
         print(f"predict: FAIL: {len(missed)} of {len(table)} predictions missed")
         return 1
     print(f"predict: PASS: {len(table)} predictions")
+    return 0
+
+
+def measure(arguments):
+    from dampix import diffusion, render as rendering
+
+    rows, cols = (2 * side for side in rendering.ARRAY)
+    try:
+        text = Path(arguments.output).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    try:
+        spec = render.specification.load(arguments.spec)
+        if arguments.bench == "diffusion":
+            ratio = spec["diffusion"]["ce_over_cp"]
+            found, worst = diffusion.diffusion(text, ratio / (1 + 4 * ratio), rows, cols, spec["diffusion"]["cycles"])
+        else:
+            ratio, sigma = diffusion.impulse_response(text, rows, cols, rendering.IMPULSE_CENTRE)
+    except (diffusion.MeasureError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    if arguments.bench == "diffusion":
+        for orientation, (percent, cycle, row, col) in found.items():
+            print(f"node_error_{orientation}_pct = {percent:.6g}")
+            print(f"* {orientation}: largest at the end of cycle {cycle}, pixel row {row} column {col}")
+        print(f"node_error_pct = {found[worst][0]:.6g}")
+    else:
+        print(f"weight_ratio = {ratio:.6g}")
+        print(f"sigma_one_update = {sigma:.6g}")
     return 0
 
 
@@ -151,6 +185,12 @@ def main(argv=None):
     command.add_argument("--corner", default="all", help="all, or corners joined by commas")
     command.add_argument("--samples", type=int, default=40, help="Monte Carlo seeds, from 1")
     command.set_defaults(run=predict)
+
+    command = commands.add_parser("measure", help="figures of a kernel or diffusion bench from its ngspice output")
+    command.add_argument("bench", choices=("diffusion", "kernel"))
+    command.add_argument("output", help="what ngspice printed for the bench (signoff: $SIGNOFF_DIR/run.log)")
+    command.add_argument("--spec", default=str(render.specification.DEFAULT))
+    command.set_defaults(run=measure)
 
     command = commands.add_parser("handcalc", help="hold the gain bench against a hand calculation")
     command.add_argument("--corner", default="tt")

@@ -4,7 +4,7 @@ import math
 import statistics
 from pathlib import Path
 
-from dampix import gain_stage, render, runner, spec as specification
+from dampix import diffusion, gain_stage, render, runner, spec as specification
 from dampix.render import dotted
 
 SAMPLES = 40
@@ -19,6 +19,7 @@ TOLERANCES = {
     "ron_ohm": ("relative", 0.25, "ohm"),
     "tau_ns": ("relative", 0.25, "ns"),
     "sigma_vq_mv": ("relative", 0.20, "mV"),
+    "sigma_per_update": ("relative", 0.03, ""),
 }
 
 
@@ -90,13 +91,16 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
     """{(figure, corner): simulated value} from the benches, each run in its own folder."""
     runs = Path(runs)
     cell = render.gain_cell(sizing)
+    whole = render.cell_netlist(sizing)
     jobs, keys = [], []
     for name, corner in corners.items():
-        for bench, deck in (("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
+        for bench, deck in (("kernel", render.kernel_bench(spec, sizing, corner, ".", own=True)),
+                            ("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
                             ("op", op_deck(spec, sizing, corner)), ("tau", tau_deck(sizing, corner))):
             folder = runs / f"{bench}-{name}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "dampix_gain.spice").write_text(cell)
+            (folder / "dampix_cell.spice").write_text(whole)
             jobs.append((deck, folder, bench))
             keys.append((bench, name))
     mc_folder = runs / "mc-tt"
@@ -114,6 +118,14 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
                 found[(figure, name)] = _figure(figures, figure, job)
         elif bench == "tau":
             found[("tau_ns", name)] = _figure(figures, "tau_ns", job)
+        elif bench == "kernel":
+            output = (Path(job[1]) / "kernel.out").read_text()
+            rows, cols = (2 * side for side in render.ARRAY)
+            try:
+                _, found[("sigma_per_update", name)] = diffusion.impulse_response(output, rows, cols,
+                                                                                   render.IMPULSE_CENTRE)
+            except diffusion.MeasureError as error:
+                raise PredictError(f"{Path(job[1]) / 'kernel.sp'}: {error}") from None
         else:
             output = (Path(job[1]) / "mc.out").read_text()
             series = runner.series(output, ["vq_difference_mv"], samples)
@@ -135,6 +147,7 @@ def predictions(sizing, corners):
             found[(figure, name)] = _predicted(sizing, "gain_stage", "predicted", figure, name)
         for figure in ("ron_ohm", "tau_ns"):
             found[(figure, name)] = _predicted(sizing, "exchange_switch", "predicted", figure, name)
+        found[("sigma_per_update", name)] = _predicted(sizing, "capacitors", "predicted", "sigma_per_update")
     found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
     return found
 
@@ -151,14 +164,14 @@ def rows(predicted, simulated):
 
 
 def format_rows(table):
-    lines = [f"{'figure':14} {'corner':8} {'predicted':>11} {'simulated':>11} {'difference':>12} {'tolerance':>10}  verdict"]
+    lines = [f"{'figure':16} {'corner':8} {'predicted':>11} {'simulated':>11} {'difference':>12} {'tolerance':>10}  verdict"]
     for row in table:
         kind, tolerance, unit = TOLERANCES[row["figure"]]
         if kind == "relative":
             difference, allowed = f"{100 * row['difference']:+.1f} %", f"{100 * tolerance:g} %"
         else:
             difference, allowed = f"{row['difference']:+.4g} {unit}", f"{tolerance:g} {unit}"
-        lines.append(f"{row['figure']:14} {row['corner']:8} {row['predicted']:11.5g} {row['simulated']:11.5g} "
+        lines.append(f"{row['figure']:16} {row['corner']:8} {row['predicted']:11.5g} {row['simulated']:11.5g} "
                      f"{difference:>12} {allowed:>10}  {'ok' if row['ok'] else 'MISS'}")
     return lines
 

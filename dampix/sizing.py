@@ -1,8 +1,10 @@
-"""Sizing of the gain stage, the exchange switch and the auto-zero switch from the gm/ID tables."""
+"""Sizing of the gain stage, the switches and the capacitors from the gm/ID tables and the kit."""
 
 import math
+import tempfile
+from pathlib import Path
 
-from dampix import equations, gmid, handcalc, spec as specification
+from dampix import cmim, equations, gmid, handcalc, parasitics, spec as specification
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -13,6 +15,7 @@ SOURCE_MARGIN_V = 0.2  # source drain-source voltage above its overdrive at tt
 LEAST_OVERDRIVE_V = 0.1  # the overdrive counted for a source in weak inversion
 SOURCE_TIE = 0.02  # source widths within 2 % of the least sigma count as equal; the narrowest wins
 SWITCH_VDS = 0.01  # drain-source voltage of an on-resistance, V
+PASSES = 3  # of the switches, their parasitics and the capacitors
 HELD = {
     "dc_gain_db": "gain bench, open loop (dampix predict, 3 dB)",
     "trip_v": "operating point of the auto-zeroed stage (dampix predict, 30 mV)",
@@ -358,13 +361,13 @@ def switch_ron(table, part, gate_v, node_v):
     return SWITCH_VDS / current
 
 
-def size_exchange_switch(tables, spec, capacitors):
+def size_exchange_switch(tables, spec, ce_ff):
     """The narrowest NMOS of least length whose phase settles to diffusion.settle_residual at the top of
     the state range at every corner, the gate at the corner's supply."""
     d = spec["diffusion"]
     phase_ns = d["cycle_ns"] / 2 - d["nonoverlap_ns"]
     node_v = spec["signal"]["vref"] + spec["signal"]["span"]
-    c_e = capacitors["ce_ff"] * 1e-15
+    c_e = ce_ff * 1e-15
     l_min, w_min = gmid.MODELS[NMOS]["l_min"], gmid.MODELS[NMOS]["w_min"]
     corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
     w = w_min
@@ -377,15 +380,46 @@ def size_exchange_switch(tables, spec, capacitors):
                 "ron_ohm": {name: round(value, 1) for name, value in ron.items()},
                 "tau_ns": {name: round(value * c_e * 1e9, 4) for name, value in ron.items()},
                 "settle_residual": {name: float(f"{value:.3g}") for name, value in residual.items()},
-                "at": {"node_v": node_v, "gate_v": "supply of the corner", "phase_ns": phase_ns, "ce_ff": capacitors["ce_ff"]},
+                "at": {"node_v": node_v, "gate_v": "supply of the corner", "phase_ns": phase_ns, "ce_ff": ce_ff},
                 "why": "narrowest width of least length that settles C_E to diffusion.settle_residual in a phase",
             }
             part["held_against"] = {"ron_ohm": HELD["ron_ohm"], "tau_ns": HELD["tau_ns"],
-                                    "settle_residual": "exp(-phase / tau_ns); diffusion bench (not built yet)"}
+                                    "settle_residual": "exp(-phase / tau_ns), from the time constant held above"}
             return part
         w = round(w + 0.05, 2)
     raise SizingError(f"diffusion.settle_residual = {d['settle_residual']:g}: no exchange switch up to "
                       f"{FINGER_MAX:g} um settles within a phase of {phase_ns:g} ns")
+
+
+def size_cell_switches(tables, spec, exchange, cf_ff):
+    """The node and plate switches of a pixel, each of the least drawable size.
+
+    The reference switch writes C_F from vref; its time constant at the top of the state range is
+    recorded. The output switch is a transmission gate with a dummy on the node side, each half
+    twice the least width so that a half-width dummy can be drawn.
+    """
+    least = {model: device(model, gmid.MODELS[model]["w_min"], gmid.MODELS[model]["l_min"]) for model in (NMOS, PMOS)}
+    node_v = spec["signal"]["vref"] + spec["signal"]["span"]
+    corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
+    reference = dict(least[NMOS])
+    ron = {name: switch_ron(tables.get(NMOS, name), reference, corner.vdd, node_v) for name, corner in corners.items()}
+    reference["predicted"] = {
+        "ron_ohm": {name: round(value, 1) for name, value in ron.items()},
+        "tau_ns": {name: round(value * cf_ff * 1e-6, 3) for name, value in ron.items()},
+        "at": {"node_v": node_v, "gate_v": "supply of the corner", "cf_ff": cf_ff},
+        "why": "least size; writes C_F in a few ns, against hundreds of ns of write",
+    }
+    return {
+        "exchange": exchange,
+        "reference": reference,
+        "plate_rail": dict(least[NMOS], why="least size; plate to vpl, near 0.7 V"),
+        "plate_input": dict(least[NMOS], why="least size; plate to the stage input, near 0.7 V"),
+        "node_output": {
+            half: {"switch": device(model, 2 * gmid.MODELS[model]["w_min"], gmid.MODELS[model]["l_min"]),
+                   "dummy": dict(least[model])}
+            for half, model in (("nmos", NMOS), ("pmos", PMOS))
+        },
+    }
 
 
 def size_autozero_switch():
@@ -406,32 +440,78 @@ def size_autozero_switch():
 
 
 # CAPACITORS
-def size_capacitors(spec):
-    """Drawn values before the parasitic back-annotation, which is not built yet."""
+def size_capacitors(spec, parasitic=None, constants=None):
+    """C_P and C_E whose alpha, with the node and exchange-plate parasitics, is that of
+    diffusion.ce_over_cp, with C_P + 4 C_E drawn at capacitors.cf_ff; C from the CDS gain.
+
+    Without parasitics (the first pass, before the switches are sized) the drawn values are the
+    bare ratio. The parasitics go to ground, so they enter alpha but not C_F or the CDS gain.
+    """
     c_f = spec["capacitors"]["cf_ff"]
     ratio = spec["diffusion"]["ce_over_cp"]
-    c_p = c_f / (1 + 4 * ratio)
-    c_e = ratio * c_p
+    c_node = parasitic["c_node_ff"] if parasitic else 0.0
+    c_ex = parasitic["c_ex_ff"] if parasitic else 0.0
+    c_e = (ratio * (c_f + c_node) - c_ex) / (1 + 4 * ratio)
+    c_p = c_f - 4 * c_e
+    if c_e <= 0 or c_p <= 0:
+        raise SizingError(f"capacitors.cf_ff = {c_f:g} fF leaves no room to draw C_E beside {c_ex:g} fF of "
+                          "exchange-plate parasitic")
     c = equations.cds_capacitance(spec["capacitors"]["cds_gain"], c_p, c_e)
-    return {
+    found = {
         "cf_ff": round(c_f, 3), "cp_ff": round(c_p, 3), "ce_ff": round(c_e, 3), "c_ff": round(c, 3),
-        "predicted": {
-            "cds_gain": round(equations.cds_gain(c, c_p, c_e), 5),
-            "sigma_per_update": round(equations.sigma_per_update(c_p, c_e), 5),
-            "note": "drawn before the extracted parasitics are taken off C_P and C_E, which is not built yet",
-        },
-        "held_against": {"cds_gain": "cds bench (not built yet)", "sigma_per_update": "kernel bench (not built yet)"},
+        "c_node_ff": c_node, "c_ex_ff": c_ex,
     }
+    if constants is None:
+        return found
+    drawn = {name: cmim.drawn(found[f"{name}_ff"], constants) for name in ("cp", "ce", "c")}
+    cp_drawn, ce_drawn = drawn["cp"]["ff"], drawn["ce"]["ff"]
+    found["drawn"] = drawn
+    found["predicted"] = {
+        "alpha": round(equations.alpha(cp_drawn, ce_drawn, c_node, c_ex), 6),
+        "alpha_of_spec": round(ratio / (1 + 4 * ratio), 6),
+        "sigma_per_update": round(equations.sigma_per_update(cp_drawn, ce_drawn, c_node, c_ex), 5),
+        "cds_gain": round(equations.cds_gain(drawn["c"]["ff"], cp_drawn, ce_drawn), 5),
+        "why": "C_P and C_E drawn smaller by the estimated node and exchange-plate parasitics",
+    }
+    found["held_against"] = {
+        "sigma_per_update": "weight ratio of the kernel bench, one update (dampix predict, 3 %)",
+        "alpha": "node error of the diffusion bench against the network model (signoff, diffusion_error)",
+        "cds_gain": "cds bench (not built yet)",
+    }
+    return found
 
 
-def size(spec, tables):
-    capacitors = size_capacitors(spec)
+def size(spec, tables, runs=None):
+    """The sized design. The switches are sized on a first pass of the capacitors; their terminals
+    then set the parasitics that the capacitors are drawn smaller by."""
     stage = size_gain_stage(tables, spec)
+    constants = cmim.kit_constants()
+    first = size_capacitors(spec)
+    exchange = size_exchange_switch(tables, spec, first["ce_ff"])
+    corner = tables.corners["tt"]
+    node_v = spec["signal"]["vref"] + spec["signal"]["span"] / 2
+    for _ in range(PASSES):
+        switches = size_cell_switches(tables, spec, exchange, first["cf_ff"])
+        with tempfile.TemporaryDirectory() as scratch:
+            found = parasitics.measure(switches, corner, node_v, Path(runs or scratch) / "terminals")
+        parasitic = parasitics.totals(found, spec["capacitors"]["node_wiring_ff"],
+                                      spec["capacitors"]["exchange_wiring_ff"])
+        parasitic["at"] = {"corner": "tt", "node_v": node_v}
+        capacitors = size_capacitors(spec, parasitic, constants)
+        settled = size_exchange_switch(tables, spec, capacitors["drawn"]["ce"]["ff"])
+        if settled["w"] == exchange["w"]:
+            break
+        exchange = settled
+    else:
+        raise SizingError(f"the exchange switch and C_E did not agree in {PASSES} passes")
+    switches["exchange"] = settled
     return {
         "generator": "dampix size (dampix.sizing), from the specification and the gm/ID tables",
         "capacitors": capacitors,
+        "parasitics": parasitic,
         "gain_stage": stage,
-        "exchange_switch": size_exchange_switch(tables, spec, capacitors),
+        "exchange_switch": settled,
+        "cell_switches": switches,
         "autozero_switch": size_autozero_switch(),
     }
 

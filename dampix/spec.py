@@ -45,13 +45,16 @@ SCHEMA = {
         "ce_over_cp": Key("C_E / C_P, which sets sigma per update (equation 10)", 0.0, 0.25, most_open=True),
         "cycles": Key("diffusion cycles of one filter", 1, 10000, whole=True, least_open=False),
         "cycle_ns": Key("length of one cycle (phi1 and phi2), ns", 0.0),
-        "nonoverlap_ns": Key("gap between phi1 and phi2, ns", 0.0, least_open=False),
+        "nonoverlap_ns": Key("gap between phi1 and phi2, ns, at least the two 0.5 ns edges of the lines", 1.0,
+                             least_open=False),
         "settle_residual": Key("exchange charge left unsettled at the end of a phase, of its step", 0.0, 0.1),
     },
     "capacitors": {
         "cf_ff": Key("C_F = C_P + 4 C_E, the state capacitance of a pixel, fF", 0.0),
         "cds_gain": Key("CDS gain C / C_F (equation 6)", 0.0, 10.0),
-        "node_parasitic_ff": Key("parasitic of a state node to ground, fF", 0.0, least_open=False),
+        "node_wiring_ff": Key("wiring of a state node to ground, estimated before layout, fF", 0.0, least_open=False),
+        "exchange_wiring_ff": Key("wiring of an exchange-capacitor plate to ground, estimated before layout, fF",
+                                  0.0, least_open=False),
     },
     "gain_stage": {
         "bias_ua": Key("bias current of the gain stage, uA", 0.0, 100.0),

@@ -53,7 +53,7 @@ def test_every_sized_part_carries_a_prediction(sized):
         assert part["predicted"], role
     assert sized["exchange_switch"]["predicted"]["ron_ohm"]
     assert sized["autozero_switch"]["predicted"]
-    assert sized["capacitors"]["predicted"]["cds_gain"] == pytest.approx(1.0)
+    assert sized["capacitors"]["predicted"]["cds_gain"] == pytest.approx(1.0, abs=1e-3)  # drawn on the grid
 
 
 def test_autozero_dummy_is_half_the_switch(sized):
@@ -61,10 +61,37 @@ def test_autozero_dummy_is_half_the_switch(sized):
         assert half["dummy"]["w"] == pytest.approx(half["switch"]["w"] / 2)
 
 
-def test_capacitors_follow_the_ratio(sized, default_spec):
+def test_capacitors_follow_the_ratio_with_their_parasitics(sized, default_spec):
     capacitors = sized["capacitors"]
+    ratio = default_spec["diffusion"]["ce_over_cp"]
     assert capacitors["cp_ff"] + 4 * capacitors["ce_ff"] == pytest.approx(capacitors["cf_ff"], rel=1e-4)
-    assert capacitors["ce_ff"] / capacitors["cp_ff"] == pytest.approx(default_spec["diffusion"]["ce_over_cp"], rel=1e-4)
+    with_parasitics = (capacitors["ce_ff"] + capacitors["c_ex_ff"]) / (capacitors["cp_ff"] + capacitors["c_node_ff"])
+    assert with_parasitics == pytest.approx(ratio, rel=1e-4)
+    assert capacitors["ce_ff"] / capacitors["cp_ff"] > ratio  # C_E drawn larger against a larger node parasitic
+    assert capacitors["predicted"]["alpha"] == pytest.approx(ratio / (1 + 4 * ratio), rel=2e-3)
+
+
+def test_capacitors_by_hand(default_spec):
+    # C_F 236 fF, ratio 0.1333, C_node 8 fF, C_Ex 0.7 fF: C_E = (0.1333 * 244 - 0.7) / 1.5332
+    found = sizing.size_capacitors(default_spec, {"c_node_ff": 8.0, "c_ex_ff": 0.7})
+    assert found["ce_ff"] == pytest.approx((0.1333 * 244 - 0.7) / 1.5332, abs=1e-3)
+    assert found["cp_ff"] == pytest.approx(236 - 4 * found["ce_ff"], abs=1e-3)
+    bare = sizing.size_capacitors(default_spec)
+    assert bare["ce_ff"] / bare["cp_ff"] == pytest.approx(0.1333, rel=1e-4)
+
+
+@pytest.mark.parametrize("c_node, c_ex, larger", [(9.0, 0.7, "ce"), (8.0, 0.8, "cp")])
+def test_more_parasitic_moves_the_drawn_capacitance(default_spec, c_node, c_ex, larger):
+    # more node parasitic draws C_E larger; more exchange-plate parasitic draws it smaller
+    base = sizing.size_capacitors(default_spec, {"c_node_ff": 8.0, "c_ex_ff": 0.7})
+    moved = sizing.size_capacitors(default_spec, {"c_node_ff": c_node, "c_ex_ff": c_ex})
+    assert moved[f"{larger}_ff"] > base[f"{larger}_ff"]
+
+
+def test_exchange_parasitic_that_leaves_no_c_e_fails(default_spec):
+    with pytest.raises(sizing.SizingError, match="exchange-plate parasitic"):
+        sizing.size_capacitors(default_spec, {"c_node_ff": 8.0, "c_ex_ff": 0.1333 * 244})
+    assert sizing.size_capacitors(default_spec, {"c_node_ff": 8.0, "c_ex_ff": 0.1333 * 244 - 0.1})["ce_ff"] > 0
 
 
 # SHARES OF THE OFFSET, BY HAND
@@ -161,10 +188,10 @@ def test_settling_edge_widens_the_exchange_switch(small_tables, default_spec, si
     residual = max(least["predicted"]["settle_residual"].values())
     assert least["w"] == 0.3
     wider = sizing.size_exchange_switch(small_tables, changed(default_spec, "diffusion", "settle_residual",
-                                                              residual * 0.5), capacitors)
+                                                              residual * 0.5), capacitors["drawn"]["ce"]["ff"])
     assert wider["w"] > 0.3
     same = sizing.size_exchange_switch(small_tables, changed(default_spec, "diffusion", "settle_residual",
-                                                             residual * 2), capacitors)
+                                                             residual * 2), capacitors["drawn"]["ce"]["ff"])
     assert same["w"] == 0.3
 
 
@@ -172,7 +199,7 @@ def test_phase_too_short_to_settle_fails(small_tables, default_spec, sized):
     spec = changed(default_spec, "diffusion", "cycle_ns", 0.01)
     spec["diffusion"]["nonoverlap_ns"] = 0.0
     with pytest.raises(sizing.SizingError, match="diffusion.settle_residual"):
-        sizing.size_exchange_switch(small_tables, spec, sized["capacitors"])
+        sizing.size_exchange_switch(small_tables, spec, sized["capacitors"]["drawn"]["ce"]["ff"])
 
 
 # COMMAND

@@ -53,10 +53,11 @@ def test_whole_number_key_refuses_a_fraction(tmp_path):
         spec.load(write(tmp_path, GOOD.replace("bits = 8", "bits = 8.5")))
 
 
-def test_zero_parasitic_is_allowed_and_a_negative_one_is_not(tmp_path):
-    assert spec.load(write(tmp_path, GOOD.replace("node_parasitic_ff = 6.0", "node_parasitic_ff = 0.0")))
-    with pytest.raises(spec.SpecError, match="capacitors.node_parasitic_ff must be at least 0"):
-        spec.load(write(tmp_path, GOOD.replace("node_parasitic_ff = 6.0", "node_parasitic_ff = -0.1")))
+@pytest.mark.parametrize("key, value", [("node_wiring_ff", "4.0"), ("exchange_wiring_ff", "0.3")])
+def test_zero_wiring_is_allowed_and_a_negative_one_is_not(tmp_path, key, value):
+    assert spec.load(write(tmp_path, GOOD.replace(f"{key} = {value}", f"{key} = 0.0")))
+    with pytest.raises(spec.SpecError, match=f"capacitors.{key} must be at least 0"):
+        spec.load(write(tmp_path, GOOD.replace(f"{key} = {value}", f"{key} = -0.1")))
 
 
 def test_state_range_above_the_supply_fails(tmp_path):
@@ -64,10 +65,16 @@ def test_state_range_above_the_supply_fails(tmp_path):
         spec.load(write(tmp_path, GOOD.replace("span = 1.0", "span = 2.8")))
 
 
+def test_nonoverlap_below_the_two_edges_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="diffusion.nonoverlap_ns must be at least 1"):
+        spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 6.0", "nonoverlap_ns = 0.99")))
+    assert spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 6.0", "nonoverlap_ns = 1.0")))
+
+
 def test_nonoverlap_that_leaves_no_phase_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="diffusion.nonoverlap_ns"):
-        spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 2.0", "nonoverlap_ns = 22.5")))
-    assert spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 2.0", "nonoverlap_ns = 22.4")))
+        spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 6.0", "nonoverlap_ns = 22.5")))
+    assert spec.load(write(tmp_path, GOOD.replace("nonoverlap_ns = 6.0", "nonoverlap_ns = 22.4")))
 
 
 def test_missing_file_fails(tmp_path):
