@@ -20,6 +20,7 @@ TOLERANCES = {
     "tau_ns": ("relative", 0.25, "ns"),
     "sigma_vq_mv": ("relative", 0.20, "mV"),
     "sigma_per_update": ("relative", 0.03, ""),
+    "idd_ua": ("relative", 0.10, "uA"),
 }
 
 
@@ -126,6 +127,7 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
                                                                                    render.IMPULSE_CENTRE)
             except diffusion.MeasureError as error:
                 raise PredictError(f"{Path(job[1]) / 'kernel.sp'}: {error}") from None
+            found[("idd_ua", name)] = statistics.mean(runner.series(output, ["idd_ua"], render.ARRAY[0] * render.ARRAY[1])["idd_ua"])
         else:
             output = (Path(job[1]) / "mc.out").read_text()
             series = runner.series(output, ["vq_difference_mv"], samples)
@@ -148,6 +150,7 @@ def predictions(sizing, corners):
         for figure in ("ron_ohm", "tau_ns"):
             found[(figure, name)] = _predicted(sizing, "exchange_switch", "predicted", figure, name)
         found[("sigma_per_update", name)] = _predicted(sizing, "capacitors", "predicted", "sigma_per_update")
+        found[("idd_ua", name)] = _predicted(sizing, "gain_stage", "predicted", "idd_ua", name)
     found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
     return found
 

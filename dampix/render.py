@@ -170,7 +170,7 @@ def kernel_bench(spec, sizing, corner, cells, own):
         phi1=diffusion.pwl([schedule["write_phi1"]], "{vdd}"), phi2=diffusion.pwl(schedule["phi2"], "{vdd}"),
         ref=diffusion.pwl([schedule["reference"]], "{vdd}"),
         ref_impulse=diffusion.pwl([schedule["impulse_reference"]], "{vdd}"),
-        references=references, stop_ns=schedule["end"],
+        references=references, stop_ns=schedule["end"], update_from=schedule["begin"],
         samples=_samples("impulse", schedule["samples"], 2 * rows, 2 * cols),
     )
 

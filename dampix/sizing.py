@@ -24,6 +24,8 @@ HELD = {
     "tau_ns": "a transient of one step through the switch onto C_E (dampix predict, 25 %)",
     "sigma_vq_mv": "40-seed Monte Carlo of the auto-zero level (dampix predict, 20 %)",
     "ron_ohm": "operating point of the switch (dampix predict, 25 %)",
+    "idd_ua": "mean supply current of the cells during the update of the kernel bench (dampix predict, 10 %); "
+              "the source copies the bench's reference 1:1",
 }
 
 
@@ -320,6 +322,7 @@ def size_gain_stage(tables, spec):
         "trip_v": {name: round(point["v_q"], 4) for name, point in points.items()},
         "sigma_vq_mv": round(sigma, 4),
         "sigma_vq_replica_mv": round(sigma * math.sqrt(1 + 1 / 4), 4),
+        "idd_ua": {name: spec["gain_stage"]["bias_ua"] for name in points},
         "input_drain_v": {name: round(point["v_mid"], 4) for name, point in points.items()},
         "source_drain_v": {name: round(point["v_s"], 4) for name, point in points.items()},
     }
@@ -350,7 +353,7 @@ def size_gain_stage(tables, spec):
         "bias_devices": bias,
         "predicted": predicted,
         "held_against": {key: HELD[key] for key in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v",
-                                                    "sigma_vq_mv")},
+                                                    "sigma_vq_mv", "idd_ua")},
     }
 
 

@@ -6,12 +6,13 @@ SG13G2 3.3 V devices. Each pixel value is written by CDS onto its state capacito
 switched exchange capacitors, and converted by a single-slope comparator that reuses the cell's
 cascoded gain stage.
 
-The plan was reviewed twice, both times by reading and hand calculation, and the sized gain stage
+The plan was reviewed three times, by reading and hand calculation, and the sized gain stage
 once more, with ngspice. We list what each review found, what the plan does about it and which
 test or run covers it. Today the gain bench, the sizing engine with its predictions, the
-``dampix check-guard`` layout script and the network model exist. None of the tests that the first
-review names has been written yet. The network model reproduces the figures of the second and
-third findings (see the network model note).
+``dampix check-guard`` layout script, the network model, and the exchange network of
+``dampix_cell`` with its kernel and diffusion benches exist, the latter on the schematic only.
+The network model reproduces the figures of the second and third findings (see the network model
+note).
 
 First review
 ------------
@@ -38,14 +39,14 @@ First review
      - The diffusion bench runs 2x2 cells with mirror edges and a 1.0 V step edge and takes the
        largest error over every cycle end (3.7 % for C_E 30 % large).
      - ce_enlarged fault
-     - No
+     - Yes, on the schematic
    * - Equation 10 was held against the second moment of one update, so a correct engine missed by
        19 % and a log2 patch would have passed.
      - Blocks a fault
      - Equation 10 is held against the one-update weight ratio and equation 11 against the second
        moment of an inner impulse. The measurement never calls the engine's sigma functions.
      - sigma_log fault, log10 and log2 patches
-     - No
+     - Yes
    * - With the plate moving between the stage input and ``avss`` the state node reached 2.1 V to
        2.2 V at full scale, where an HV NMOS with a 3.0 V gate no longer passes.
      - Wrong figure
@@ -73,7 +74,7 @@ First review
      - C_P,tot includes the node parasitic, and the engine draws C_P and C_E smaller by the
        extracted parasitics.
      - the engine's back-annotation run
-     - No
+     - In part: the parasitics are estimated, not extracted
    * - The offset contained 3 mV to 8 mV of ramp lag, and a half-size az dummy was narrower than
        the kit allows.
      - Blocks a row
@@ -87,13 +88,13 @@ First review
      - The cell's ``avdd`` pin is fed through a 0 V source, with the mirrors upstream on the same
        net.
      - spec:idd_diffusion
-     - No
+     - Yes, on the schematic
 
 Second review
 -------------
 
-Every case of the second review held for the plan. None of the parts involved is built yet, so
-each case is a rule for the part that will carry it (below) and an item on the pending list.
+Every case of the second review held for the plan. Each case is a rule for the part that will
+carry it (below) and an item on the pending list until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -124,10 +125,14 @@ each case is a rule for the part that will carry it (below) and an item on the p
      - ``run.py vq_mismatch``
    * - A step between pixel columns leaves vertical neighbours equal, so the diffusion and network
        rows cannot see the vertical C_E.
-     - Not built yet
+     - Built (diffusion bench)
      - Vertical C_E 12 % high reads 0.47 % with the planned step and 2.1 % with the step turned.
-       Vertical C_E wired back to their own nodes read 0.0 % and 41 %.
-     - ``dampix.network`` on 4x4 pixels. ``tests/test_network.py`` holds the 0.47 % and 2.1 %.
+       Vertical C_E wired back to their own nodes read 0.0 % and 41 %. On the schematic of 2x2
+       cells the ce_vertical fault reads 0.26 % to 0.28 % with the column step and 2.26 % to
+       2.34 % with the row step, and the diffusion bench prints the larger.
+     - ``dampix.network`` on 4x4 pixels, with ``tests/test_network.py`` holding the 0.47 % and
+       2.1 %; the ce_vertical fault in the CI run of the commit "Exchange network of dampix_cell
+       with its kernel and diffusion benches"
    * - Comparator lag carries a white pixel past count 255, and an 8-bit count wraps it to black.
      - Not built yet
      - A 1.5 V node is code 256 without lag and 258 to 262 with 260 ns to 680 ns of lag, stored as
@@ -152,11 +157,74 @@ Rules for the parts still to be built
   at mean plus 3 sigma including V_Q minus ``vpl``, either by converting a ``vref`` written into
   the same cell and subtracting it, or by enlarging the input NMOS and the PMOS source, which
   would both need about five to eight times their gate area.
-- Diffusion and network benches: the step is written in both orientations and the larger node
-  error is printed. A fault with only the vertical C_E 12 % large must fail spec:diffusion_error.
+- Network bench: the step is written in both orientations and the larger node error is printed,
+  as the diffusion bench does.
 - Counter: the count starts when a reference cell written to ``vref`` trips and saturates at 0 and
   255. The ramp covers 272 LSB in 27.2 us at 10 MHz, and the conversion time in the plan's signal
   table follows it.
+
+Third review
+------------
+
+One reviewer was given the requirements and the plan with its rewritten read path, and worked the
+write and read sequences by hand and with a small network model. The read returns a written value
+with unity gain whatever C, C_F and V_Q are, and the stage input stays within 0.21 V to 1.19 V for
+states in range. Five faults were found, and the plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The offset budget left out the bench's bias mirrors. A Monte Carlo reads 4.3 mV sigma with
+       separate mirrors against 3.4 mV on shared lines, so resizing the stage alone leaves 7 mV to
+       9 mV at 3 sigma.
+     - Blocks a row
+     - The replica that sets ``vpl`` takes the cells' own bias lines, and the input is drawn near
+       100 um2.
+     - spec:comparator_offset, with the replica on the cell's bias lines
+     - No
+   * - The kernel bench on one cell closed on itself reaches every neighbour twice. An impulse on
+       P1 leaves 0.652 on P1 and 0.174 on P2, a ratio of 3.75 instead of 7.5, so a correct engine
+       missed equation 10 by 19 % and both log patches failed for the wrong reason.
+     - Blocks a fault
+     - The kernel bench runs 2x2 cells with mirror edges and writes the impulse on an inner pixel.
+     - ``dampix predict`` (sigma_per_update) and the sigma_log and sigma_log2 faults
+     - Yes
+   * - Nothing kept a written state in range. A saturated photodiode writes the node to 2.3 V to
+       2.9 V and takes the stage input to -0.13 V (ss_hot) and -0.40 V (ff_cold) in the read,
+       where the off switches leak.
+     - Wrong figure
+     - An anti-blooming clamp on each photodiode holds the node at or below ``vref`` + 1.2 V.
+     - An over-range pixel in the cds and comparator benches
+     - No
+   * - The comparator lag overran the end of the ramp. The input sees 0.46 of the ramp, so the
+       run-on is 8.8 LSB at tt and up to about 11 LSB, past a ramp with 8 LSB of end margin.
+     - Wrong figure
+     - 16 LSB of end margin, a ramp of 280 LSB in 28.0 us.
+     - white_margin_lsb of the comparator bench at every corner
+     - No
+   * - Each read moved the state by several times 0.1 LSB. The restore puts the auto-zero residual
+       (0.6 mV to 1.6 mV) on C_F, and the node switch adds 1.3 mV to 2.0 mV at low levels, where
+       only its NMOS half conducts.
+     - Blocks a stretch row
+     - Dummies on the node side of the node switch and the az switch, an auto-zero residual below
+       0.4 mV, and six reads in a row in the ripple bench.
+     - read_disturb_mv and read_disturb_six_mv of the ripple bench
+     - No; the dummies are in the cell's schematic
+
+The kernel bench now runs 2x2 cells with mirror edges and an impulse on pixel (1, 1), which two
+neighbours reach through block A and two through block B. In the CI run of the commit "Exchange
+network of dampix_cell with its kernel and diffusion benches" it read a weight ratio of 7.421 at
+tt, 7.421 at ss_hot and 7.398 at ff_cold, which the drawn capacitors and the device terminals give
+by hand as (153.11 + 3.71) / (20.73 + 0.40) = 7.42 (the wiring of the estimate is not in the
+schematic). Sigma from the ratio was 0.4995 to 0.4999 against 0.4981 predicted. The sigma_log
+patch moved the prediction to 0.7559 (+51 %) and sigma_log2 to 0.4147 (-17 %), and
+``dampix predict`` failed on both at every corner.
 
 Sized gain stage
 ----------------

@@ -18,7 +18,8 @@ def test_absolute_tolerance(figure, base, inside, outside, sense):
     assert not predict.judge(figure, base + sense * outside, base)[1]
 
 
-@pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("tau_ns", 0.25), ("sigma_vq_mv", 0.20)])
+@pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("tau_ns", 0.25), ("sigma_vq_mv", 0.20),
+                                               ("sigma_per_update", 0.03), ("idd_ua", 0.10)])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_relative_tolerance_is_of_the_simulated_value(figure, tolerance, sense):
     simulated = 1000.0
@@ -94,10 +95,24 @@ def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
     status = cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--samples", "8"])
     out = capsys.readouterr().out
     assert status in (0, 1)
-    for figure in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v", "ron_ohm", "tau_ns"):
-        assert out.count(figure) == 3, figure
+    for figure in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v", "ron_ohm", "tau_ns",
+                   "sigma_per_update", "idd_ua"):
+        assert out.count(figure) >= 3, figure
     assert out.count("sigma_vq_mv") == 1
     assert ("predict: PASS" in out) == (status == 0)
+
+
+def test_predict_names_each_missed_figure_with_its_corners(monkeypatch, capsys):
+    table = predict.rows({("sigma_per_update", "tt"): 0.756, ("sigma_per_update", "ff_cold"): 0.756,
+                          ("dc_gain_db", "tt"): 84.0},
+                         {("sigma_per_update", "tt"): 0.499, ("sigma_per_update", "ff_cold"): 0.4999,
+                          ("dc_gain_db", "tt"): 84.3})
+    monkeypatch.setattr(predict, "run", lambda *arguments, **keywords: table)
+    assert cli.main(["predict"]) == 1
+    out = capsys.readouterr().out
+    assert "predict: MISS sigma_per_update at tt, ff_cold" in out
+    assert "MISS dc_gain_db" not in out
+    assert "predict: FAIL: 2 of 3 predictions missed" in out
 
 
 def test_predict_fails_on_an_unknown_corner(small_sizing, tmp_path, capsys):

@@ -7,11 +7,14 @@ Imager Architectures for Feature Detection" (Section III.A).
 
 The default specification is `spec/dampix_cell.toml`. Today the tool sweeps the kit's 3.3 V
 transistors into gm/ID tables, sizes the gain stage `dampix_gain` (schematic, gain bench and
-layout), the exchange switch and the auto-zero switch from the specification and the tables, holds
-the sizes' predictions against ngspice (the note "Sizing engine"), and holds the paper's equations 6 to 14
-(`dampix.equations`) and a phase-by-phase model of the exchange network (`dampix.network`, with
-its measurements in `dampix.kernel`, described in the note "Network model"). The rest of the
-cell follows.
+layout), the switches and the state and exchange capacitors from the specification and the
+tables, and holds the sizes' predictions against ngspice (the note "Sizing engine"). It renders
+the schematic of `dampix_cell` with its exchange network, node and plate switches and gain stage,
+and the kernel and diffusion benches that hold it to the specification (the note "Exchange
+network of dampix_cell"). It holds the paper's equations 6 to 14 (`dampix.equations`) and a
+phase-by-phase model of the exchange network (`dampix.network`, with its measurements in
+`dampix.kernel`, described in the note "Network model"). The pixel, the CDS write, the read and
+the cell's layout follow.
 
 ## Setting up
 
@@ -46,8 +49,9 @@ The design is signed off by `signoff run signoff/dampix_cell.toml`. Only its las
 | Command | Does |
 | --- | --- |
 | `dampix tables [--out build/gmid]` | sweeps `sg13_hv_nmos` and `sg13_hv_pmos` at the three corners into gm/ID tables, with the kit's mismatch coefficients |
-| `dampix size` | sizes the gain stage, its bias diodes and the switches into `build/sizing.json`, each with its predicted figures |
-| `dampix predict [--corner all]` | holds the predictions against ngspice (DC gain 3 dB, trip voltage 30 mV, switch on-resistance 25 %, sigma of V_Q 20 % against 40 seeds) and exits 1 on any miss |
+| `dampix size` | sizes the gain stage, its bias diodes, the switches and the capacitors into `build/sizing.json`, each with its predicted figures |
+| `dampix predict [--corner all]` | holds the predictions against ngspice (DC gain 3 dB, node voltages 30 mV, switch on-resistance and time constant 25 %, sigma per update 3 % and supply current 10 % against the kernel bench, sigma of V_Q 20 % against 40 seeds) and exits 1 on any miss |
+| `dampix measure diffusion\|kernel OUTPUT` | reads what ngspice printed for a diffusion or kernel bench and prints node_error_pct, or weight_ratio and sigma_one_update |
 | `dampix netlist` | renders cell schematics and bench decks into `build/` from the sizing |
 | `dampix layout` | builds the device library and the cell layouts into `build/gds/` |
 | `dampix handcalc [--corner tt] [--sizing build/sizing.json]` | holds the gain bench's DC gain against a hand calculation from the operating point |

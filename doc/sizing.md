@@ -124,8 +124,11 @@ candidate widths below).
 ## Sizing
 
 `dampix size` sizes the parts that exist: the gain stage with the bench's bias diodes, the
-exchange switch, the auto-zero switch and its dummy. It also writes the drawn capacitances from
-the ratio and the CDS gain (equation 6), before any parasitic is taken off them.
+exchange switch, the node and plate switches of a pixel, the auto-zero switch and its dummy, and
+the drawn capacitors C_P, C_E and C. The switches are sized on a first pass of the capacitors,
+their terminals set the parasitics, and the capacitors are then drawn smaller by them (the note
+"Exchange network of dampix_cell"). C follows from C_F and the CDS gain (equation 6), which the
+parasitics do not enter.
 
 ### Gain stage
 
@@ -156,8 +159,13 @@ cascodes' mismatch is divided by their own gain and left out.
 ### Switches
 
 The exchange switch is the narrowest NMOS of least length whose time constant with C_E settles
-a phase (45 ns less the 2 ns gap) to `settle_residual`, at the top of the state range (1.5 V)
-with the gate at the corner's supply. The least width settles to 1e-42 at ss_hot (`dampix size`), so it stands.
+a phase (45 ns less the 6 ns gap, 39 ns) to `settle_residual`, at the top of the state range
+(1.5 V) with the gate at the corner's supply. The least width settles to 2e-38 at ss_hot
+(`dampix size`), so it stands. The reference, plate rail and plate input switches are of the
+least size; the reference switch writes C_F with a time constant of 2.4 ns (tt) to 5.1 ns
+(ss_hot) at 1.5 V, against 150 ns of write in the benches. The node's output switch is a
+transmission gate like the auto-zero switch, with its dummies on the node side. Sizing any of
+these from charge injection is not built yet.
 The auto-zero switch is a transmission gate whose halves are twice the least width (0.6 um), so
 that a dummy of half width (0.3 um) can be drawn. Its predicted offset without mismatch is 0 mV,
 because each dummy takes back the half of its switch's channel charge that reaches the input. The
@@ -177,14 +185,19 @@ From `dampix size` on the default specification and the tables of this commit:
 | vcp diode (bench) | sg13_hv_pmos | 0.30 | 3.16 | |
 | vcn diode (bench) | sg13_hv_nmos | 0.30 | 3.14 | |
 | exchange switch | sg13_hv_nmos | 0.30 | 0.45 | Ron 10.3 kOhm (ss_hot 21.7 kOhm) |
-| az switch, each half | both | 0.60 | least | |
-| az dummy, each half | both | 0.30 | least | |
+| reference, plate rail and plate input switches | sg13_hv_nmos | 0.30 | 0.45 | |
+| output switch and az switch, each half | both | 0.60 | least | |
+| output and az dummies, each half | both | 0.30 | least | |
+| C_P | cap_cmim | 10.05 | 10.05 | 153.11 fF |
+| C_E | cap_cmim | 3.66 | 3.67 | 20.73 fF |
+| C | cap_cmim | 12.49 | 12.49 | 236.00 fF (not in the cell yet) |
 
 The hand-sized stage had an input of W 4 um, L 4 um and a source of W 1 um, L 2 um.
 
 ## Predictions against ngspice
 
-`make predict` on the sizing above (schematic, 40 seeds from 1 to 40 for the Monte Carlo):
+`make predict` on the sizing above (schematic, 40 seeds from 1 to 40 for the Monte Carlo), from the
+CI run of the commit "Exchange network of dampix_cell with its kernel and diffusion benches":
 
 | Figure | Corner | Predicted | Simulated | Difference | Tolerance |
 | --- | --- | ---: | ---: | ---: | ---: |
@@ -193,29 +206,42 @@ The hand-sized stage had an input of W 4 um, L 4 um and a source of W 1 um, L 2 
 | input_drain_v | tt | 0.3504 | 0.3494 | +1.0 mV | 30 mV |
 | source_drain_v | tt | 2.7046 | 2.7058 | -1.2 mV | 30 mV |
 | ron_ohm | tt | 10295 | 10295 | 0.0 % | 25 % |
-| tau_ns | tt | 0.2112 | 0.2181 | -3.1 % | 25 % |
+| tau_ns | tt | 0.2135 | 0.2203 | -3.1 % | 25 % |
+| sigma_per_update | tt | 0.4981 | 0.4995 | -0.3 % | 3 % |
 | dc_gain_db | ss_hot | 84.18 | 84.62 | -0.44 dB | 3 dB |
 | trip_v | ss_hot | 0.7005 | 0.6996 | +0.9 mV | 30 mV |
 | input_drain_v | ss_hot | 0.3793 | 0.3781 | +1.2 mV | 30 mV |
 | source_drain_v | ss_hot | 2.3335 | 2.3346 | -1.1 mV | 30 mV |
 | ron_ohm | ss_hot | 21668 | 21668 | 0.0 % | 25 % |
-| tau_ns | ss_hot | 0.4446 | 0.4626 | -3.9 % | 25 % |
+| tau_ns | ss_hot | 0.4493 | 0.4674 | -3.9 % | 25 % |
+| sigma_per_update | ss_hot | 0.4981 | 0.4995 | -0.3 % | 3 % |
 | dc_gain_db | ff_cold | 83.25 | 82.88 | +0.37 dB | 3 dB |
 | trip_v | ff_cold | 0.6969 | 0.6962 | +0.7 mV | 30 mV |
 | input_drain_v | ff_cold | 0.3112 | 0.3103 | +0.9 mV | 30 mV |
 | source_drain_v | ff_cold | 3.0825 | 3.0824 | +0.1 mV | 30 mV |
 | ron_ohm | ff_cold | 5608 | 5608 | 0.0 % | 25 % |
-| tau_ns | ff_cold | 0.1151 | 0.1184 | -2.8 % | 25 % |
+| tau_ns | ff_cold | 0.1163 | 0.1196 | -2.8 % | 25 % |
+| sigma_per_update | ff_cold | 0.4981 | 0.4999 | -0.3 % | 3 % |
 | sigma_vq_mv | tt | 0.7996 | 0.834 | -4.1 % | 20 % |
+| idd_ua | every corner | 1.0 | 0.997 | +0.3 % | 10 % |
 
 The switch's on-resistance is read at 10 mV across it, a point that lies on the tables' grid in
 every axis, so the table and the `.op` agree to rounding; the check still catches a swapped width
 and length or a wrong body voltage. The time constant is read from a 20 mV step through the
-switch onto C_E at the top of the state range, where the switch's own junctions add 3 % to 4 %. The Monte Carlo runs two stages on one set of bias mirrors and
+switch onto C_E at the top of the state range, where the switch's own junctions add 3 % to 4 %. Sigma per update is equation 10 on the drawn capacitors
+with the estimated parasitics, held against sigma = (2 ln r)^-1/2 from the weight ratio r of the
+kernel bench, with the measurement's own logarithm. The schematic has no wiring, so r is 7.42
+rather than 7.5, which moves sigma by 0.3 %; the tolerance of 3 % in sigma is 12 % in r, and a
+log10 or log2 in equation 10 moves the prediction by +51 % or -17 %. The Monte Carlo runs two stages on one set of bias mirrors and
 takes the sigma of their difference over the root of 2, so that the mirrors' own mismatch, which
 moves both stages alike, stays out as it does between a cell and its replica. A sigma from 40
 samples scatters by about 11 %, so the simulated 0.834 mV does not show that the 0.8 mV target
 is missed; against the replica four times wider the prediction is 0.894 mV.
+
+The supply current (idd_ua) is the stage's bias current, which the source copies 1:1 from the
+bench's reference; it was added after that run and is held against the mean of the four cells of
+the kernel bench over its update (0.9975 uA at tt and ss_hot, 0.9973 uA at ff_cold, from
+`make predict` on this machine).
 
 The same offset model on the hand-sized stage predicts 2.386 mV, and the same Monte Carlo gives
 2.389 mV (`tests/test_predict.py` holds the two within 20 % on the tests' coarse tables). Resizing
@@ -250,8 +276,9 @@ Measured on this machine (8 cores) unless said otherwise.
 | `make tables`, 8 workers | 56.6 s (203 s of processor time) |
 | `dampix tables --workers 2` | 102 s |
 | `make size` | about 1.5 s |
-| `make predict`, 19 predictions | about 3 s |
-| `.ci/run` on a clean clone, whole | 137 s (install 32 s, tests 39 s, build with tables 50 s, predict 3 s, signoff 13 s) |
+| `make predict`, 25 predictions with the kernel bench | about 5 s |
+| `.ci/run` on a clean clone, whole, 2 cores | 465 s (install 26 s, tests 43 s, build with tables 90 s, predict 7 s, signoff 299 s) |
 
-The CI figures are from a clean clone of the commit "Review cases share their replica set-up",
-beside a copy of the shared folder, with an empty HOME.
+The CI figures are from a clean clone of the commit "Exchange network of dampix_cell with its
+kernel and diffusion benches", beside a copy of the shared folder, with an empty HOME, run under
+`taskset -c 0,1` to take the CI machine's two cores.
