@@ -127,7 +127,8 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
                                                                                    render.IMPULSE_CENTRE)
             except diffusion.MeasureError as error:
                 raise PredictError(f"{Path(job[1]) / 'kernel.sp'}: {error}") from None
-            found[("idd_ua", name)] = statistics.mean(runner.series(output, ["idd_ua"], render.ARRAY[0] * render.ARRAY[1])["idd_ua"])
+            cells = render.ARRAY[0] * render.ARRAY[1]
+            found[("idd_ua", name)] = statistics.mean(runner.series(output, ["idd_ua"], cells)["idd_ua"])
         else:
             output = (Path(job[1]) / "mc.out").read_text()
             series = runner.series(output, ["vq_difference_mv"], samples)

@@ -108,12 +108,22 @@ def _samples(tag, times, rows, cols):
 ARRAY = (2, 2)  # cells of the kernel and diffusion benches
 
 
-def diffusion_bench(spec, sizing, corner, cells, own):
+def _array_bench(spec, sizing, corner, cells, own, found):
+    """What the kernel and diffusion decks share: models, periphery and the array."""
     _, bias = gain_stage.from_sizing(sizing)
+    return {"own": own, "corner": corner, "cells": cells, "b": dotted(bias), "bias_ua": spec["gain_stage"]["bias_ua"],
+            "instances": found, "load_ff": spec["gain_stage"]["load_ff"]}
+
+
+def _levels(spec):
+    return spec["signal"]["vref"], spec["signal"]["vref"] + spec["signal"]["span"]
+
+
+def diffusion_bench(spec, sizing, corner, cells, own):
     timing = diffusion.Timing.of(spec)
     schedule = diffusion.diffusion_schedule(timing)
     rows, cols = ARRAY
-    low, high = spec["signal"]["vref"], spec["signal"]["vref"] + spec["signal"]["span"]
+    low, high = _levels(spec)
     found = instances(rows, cols, _line)
     references = []
     for row, col, _ in cell.array(rows, cols):
@@ -132,8 +142,7 @@ def diffusion_bench(spec, sizing, corner, cells, own):
                     for o in diffusion.ORIENTATIONS]
     template = ENVIRONMENT.get_template("benches/diffusion.sp.j2")
     return template.render(
-        own=own, corner=corner, cells=cells, b=dotted(bias), bias_ua=spec["gain_stage"]["bias_ua"],
-        instances=found, load_ff=spec["gain_stage"]["load_ff"], cycles=timing.cycles, cycle_ns=timing.cycle,
+        **_array_bench(spec, sizing, corner, cells, own, found), cycles=timing.cycles, cycle_ns=timing.cycle,
         phi1=diffusion.pwl(phi1, "{vdd}"), phi2=diffusion.pwl(phi2, "{vdd}"),
         ref=diffusion.pwl([schedule[o]["reference"] for o in diffusion.ORIENTATIONS], "{vdd}"),
         references=references, stop_ns=schedule[diffusion.ORIENTATIONS[-1]]["end"],
@@ -146,11 +155,9 @@ IMPULSE_CENTRE = (1, 1)
 
 
 def kernel_bench(spec, sizing, corner, cells, own):
-    _, bias = gain_stage.from_sizing(sizing)
-    timing = diffusion.Timing.of(spec)
-    schedule = diffusion.kernel_schedule(timing)
+    schedule = diffusion.kernel_schedule(diffusion.Timing.of(spec))
     rows, cols = ARRAY
-    low, high = spec["signal"]["vref"], spec["signal"]["vref"] + spec["signal"]["span"]
+    low, high = _levels(spec)
 
     def lines(name, port):
         if name == IMPULSE_CELL and port == f"ref{IMPULSE_PIXEL}":
@@ -165,8 +172,7 @@ def kernel_bench(spec, sizing, corner, cells, own):
         references.append((name, diffusion.steps(levels)))
     template = ENVIRONMENT.get_template("benches/kernel.sp.j2")
     return template.render(
-        own=own, corner=corner, cells=cells, b=dotted(bias), bias_ua=spec["gain_stage"]["bias_ua"],
-        instances=found, load_ff=spec["gain_stage"]["load_ff"],
+        **_array_bench(spec, sizing, corner, cells, own, found),
         phi1=diffusion.pwl([schedule["write_phi1"]], "{vdd}"), phi2=diffusion.pwl(schedule["phi2"], "{vdd}"),
         ref=diffusion.pwl([schedule["reference"]], "{vdd}"),
         ref_impulse=diffusion.pwl([schedule["impulse_reference"]], "{vdd}"),
