@@ -14,6 +14,7 @@ from dampix import kernel, network, values
 EDGE_NS = 0.5  # rise and fall of every control line
 WRITE_NS = 150.0  # reference switches on
 LINE_NS = 2.0  # a reference line steps this long before its switches close
+HOLD_NS = 4.0  # the reference switches open this long before phi1 falls at the end of a write
 ORIENTATIONS = network.ORIENTATIONS
 IMPULSE = "impulse"
 SAMPLE = re.compile(r"^\s*s_(\w+?)_(\d+)_(\d+)_(\d+)\s*=(.*)$", re.I)
@@ -46,7 +47,7 @@ class Timing:
         has its lines and switches on from the operating point, so that no node floats there."""
         on = start + LINE_NS if start > 0 else 0.0
         off = on + WRITE_NS
-        return on, off, off + self.gap + 4.0
+        return on, off, off + HOLD_NS + self.gap
 
     def phases(self, begin, cycles=None):
         """{phi1: [(rise, fall)], phi2: [...]} of the diffusion that starts at begin."""
