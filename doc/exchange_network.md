@@ -113,7 +113,12 @@ Both benches run 2x2 cells (4x4 pixels) with mirror edges, the bias lines from k
 mirrors on `avdd`, each cell's `avdd` pin through its own 0 V source, 50 fF on each `cmp`, and
 `vpl` from four copies of the stage auto-zeroed on the cells' bias lines and buffered by an ideal
 source. Each cell's stage stays in auto-zero. The maximum time step is 2 ns, and the pwl edges are
-time points of their own.
+time points of their own. The step was chosen from runs of the diffusion bench at tt on this
+machine: maximum steps of 0.1 ns, 0.2 ns, 0.5 ns, 1 ns and 2 ns, and 2 ns or 0.2 ns with reltol
+1e-4 or Gear integration, read node_error_pct between 0.22 % and 0.27 % and moved the sampled
+nodes by up to 0.65 mV against each other, with no trend toward the finer steps. That spread is
+the integration's, not the circuit's; it is small against the 1 % limit, and the 2 ns step takes
+8 s where 0.1 ns takes 90 s. The kernel bench's weight ratio moves by 0.1 % from 2 ns to 0.2 ns.
 
 - kernel (`dampix/templates/benches/kernel.sp.j2`): every pixel is written to 0.5 V through its
   reference switch, then the inner pixel (1, 1) alone to 1.5 V, and one phi2 phase follows. It
