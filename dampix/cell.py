@@ -1,6 +1,6 @@
 """Topology of dampix_cell: its pixels, exchange links, ports, and arrays of abutted cells."""
 
-from dampix import network
+from dampix import network, values
 
 # Pixel number: (row, column) inside the cell; P1 is top left
 PIXELS = {1: (0, 0), 2: (0, 1), 3: (1, 0), 4: (1, 1)}
@@ -13,6 +13,7 @@ CONTROL = (["az", "az_b", "phi1", "phi2"]
            + [f"wr{k}_b" for k in PIXELS]
            + [f"{line}{k}" for line in ("rd", "pl") for k in PIXELS])
 SUPPLY = ["avdd", "avss"]
+MOST_CELLS = 64  # along either axis of an array
 ANALOG = ["vpl", "vref", "vbp", "vcp", "vcn", "cmp"]
 
 
@@ -62,9 +63,8 @@ def array(rows, cols):
     nodeK on the pixel's net v_R_C (pixel row and column in the array) and each far terminal on the
     node of the pixel beyond that edge, or on its own node at the edge of the array.
     """
-    for name, value in (("rows", rows), ("cols", cols)):
-        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 64:
-            raise CellError(f"{name} must be a whole number of cells from 1 to 64, got {value!r}")
+    rows = values.count("rows", rows, CellError, 1, MOST_CELLS)
+    cols = values.count("cols", cols, CellError, 1, MOST_CELLS)
     pixel_rows, pixel_cols = 2 * rows, 2 * cols
     found = []
     for row in range(rows):

@@ -1,11 +1,10 @@
 """The kit's MIM capacitor `cap_cmim`: its capacitance per area and edge, and drawn sizes for a value."""
 
 import math
-import numbers
 import re
 from pathlib import Path
 
-from dampix import runner
+from dampix import runner, values
 
 CORNER_FILE = "cornerCAP.lib"
 MODEL_FILE = "capacitors_mod.lib"
@@ -69,9 +68,7 @@ def kit_constants(root=None):
 
 
 def _real(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise CmimError(f"{name} must be a number, got {value!r}")
-    return float(value)
+    return values.real(name, value, CmimError)
 
 
 def capacitance(w, l, constants, section="typ"):

@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from dampix import kernel, network, values
+from dampix import kernel, network, runner, values
 
 EDGE_NS = 0.5  # rise and fall of every control line
 WRITE_NS = 150.0  # reference switches on
@@ -18,7 +18,6 @@ HOLD_NS = 4.0  # the reference switches open this long before phi1 falls at the 
 ORIENTATIONS = network.ORIENTATIONS
 IMPULSE = "impulse"
 SAMPLE = re.compile(r"^\s*s_(\w+?)_(\d+)_(\d+)_(\d+)\s*=(.*)$", re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 
 class MeasureError(ValueError):
@@ -145,19 +144,13 @@ def read_samples(text, tag, rows, cols, count):
 
 def read_figure(text, name):
     """The one value that a bench printed as 'name = number'."""
-    found = []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1].lower() == name:
-            try:
-                found.append(float(match[2].strip()))
-            except ValueError:
-                raise MeasureError(f"unparsed figure {line.strip()!r}") from None
-            if not math.isfinite(found[-1]):
-                raise MeasureError(f"figure is not finite: {line.strip()!r}")
-    if len(found) != 1:
-        raise MeasureError(f"{name} printed {len(found)} times, expected once")
-    return found[0]
+    try:
+        value = runner.series(text, [name], 1)[name][0]
+    except runner.SimulationError as error:
+        raise MeasureError(str(error)) from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {value} is not finite")
+    return value
 
 
 # MEASUREMENTS

@@ -78,6 +78,9 @@ stage drives the node during the write. Before layout the engine estimates them:
   state they hold in the gap between phases (`dampix.parasitics`).
 - Wiring, from the specification: 4.0 fF on a node and 0.3 fF on an exchange plate.
 
+The terminal values and drawn sizes below are those that `dampix size` wrote in the CI run of the
+commit "The benches state the spread that their time step was chosen from".
+
 | Terminal at 1.0 V, tt | fF | On a node | On an exchange plate |
 | --- | ---: | ---: | ---: |
 | exchange switch, off | 0.2015 | 8 | 2 |
@@ -89,12 +92,16 @@ stage drives the node during the write. Before layout the engine estimates them:
 | devices | | 3.71 | 0.40 |
 | with wiring | | 7.71 | 0.70 |
 
-A slow-ramp transient of each terminal gives the same values within 0.02 %, and the off NMOS
-drain worked by hand from the model card (junction area and edges, overlap, fringe) gives
-0.2017 fF (`tests/test_parasitics.py`). The PMOS dummy conducts only near the top of the state
-range, so C_node rises by about 0.6 fF toward 1.5 V. The kit's `cap_cmim` is 1.5 fF per um2
-(1.65 at wcs, 1.35 at bcs) and 0.04 fF per um of edge, read from the kit's files; an `.ac` run
-of the two drawn sizes agrees with this within 1e-4 fF.
+In `tests/test_parasitics.py`, run by `make test`, a slow-ramp transient of each terminal gives
+the same values within 0.02 %, and the off NMOS drain worked by hand from the model card
+(junction area and edges, overlap, fringe) gives 0.2017 fF. The same test file runs the two
+drawn cap_cmim sizes in `.ac` at the typ and wcs corners and agrees with the kit's 1.5 fF per um2
+(1.65 at wcs, 1.35 at bcs) and 0.04 fF per um of edge within 1e-4 fF.
+
+The PMOS dummy conducts only near the top of the state range. Single `.ac` readings of the two
+dummies at 0.5 V, 1.0 V and 1.5 V (tt, the terminal deck with the node voltage changed) gave
+0.28, 0.29 and 0.91 fF for the PMOS and 0.99, 0.95 and 0.92 fF for the NMOS, so C_node rises by
+about 0.6 fF toward 1.5 V, which the sizing at 1.0 V leaves out.
 
 The engine draws C_P = 153.11 fF and C_E = 20.73 fF, on the 10 nm grid, for a predicted alpha of
 0.086944 and sigma per update of 0.4981 (equation 10). The schematic has no wiring, so it stands at
@@ -157,9 +164,9 @@ checks on the schematic, and `dampix predict` for the kernel bench.
 Over 40 mismatch samples at tt (diffusion_error_mc) node_error_pct lies between 0.248 % and
 0.355 %, with a mean of 0.279 % and a sigma of 0.023 %. The error at the nominal corners comes
 mostly from the missing wiring, which leaves the schematic's ratio at 7.42 instead of 7.5 (alpha
-1 % high), and from the signal-dependent part of the switches' channel charge. The write itself
-lands 26 mV below a 0.5 V line and 17 mV below a 1.5 V one, which the measurement takes in,
-because the model starts from the sampled nodes.
+1 % high), and from the signal-dependent part of the switches' channel charge. In the tt run of the kernel bench by
+`dampix predict`, the write lands 26 mV below a 0.5 V line and 17 mV below a 1.5 V one, which the
+diffusion measurement takes in, because the model starts from the sampled nodes.
 
 The supply current is that of the gain stage in auto-zero, whose source copies the bench's 1 uA
 reference. `dampix predict` holds it at 10 % against the mean of the four cells over the update of
@@ -176,6 +183,6 @@ The vertical fault is caught only by the step between rows, so both orientations
 plan's estimates from the network model were 3.7 % for ce_enlarged and 0.47 % and 2.1 % for
 ce_vertical; the schematic adds the switches' charge and its 1 % ratio offset to them.
 
-A diffusion run of 2.1 us takes about 8 s on one thread at tt and up to 16 s at ss_hot, and the
-kernel run about 3 s. On the 2-core CI run the spec check (3 corners, 40 samples and the gain
+Run alone on one thread on this machine (8 cores, idle), a diffusion run of 2.1 us took 8 s at
+tt, 10 s at ff_cold and 16 s at ss_hot, and a kernel run about 3 s. On the 2-core CI run the spec check (3 corners, 40 samples and the gain
 bench) took 234 s and the faults check 65 s, and `.ci/run` ended after 465 s.
