@@ -21,7 +21,7 @@ def kit_root():
     return root, path
 
 
-def run(deck_text, folder, name="deck", limit_steps=None):
+def run(deck_text, folder, name="deck"):
     """Runs one ngspice deck in its own folder and returns the figures it printed."""
     root, kit = kit_root()
     if shutil.which("ngspice") is None:

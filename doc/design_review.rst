@@ -142,26 +142,30 @@ carry it (below) and an item on the pending list until that part is built.
 Rules for the parts still to be built
 -------------------------------------
 
-- Conversion: the stage input must not go below ground while an off NMOS switch is on it. A ramp
-  that falls from 8 LSB above the span keeps the input at or above V_Q. The comparator bench
-  converts stored states of 0.5 V, 1.0 V and 1.5 V and prints the worst offset_mv, so that a
-  level-dependent error cannot hide at one state voltage.
-- Read: C is never connected between the state node and the stage input while C_P holds the
-  state. The comparator and ripple benches leave the opposite end of the span on C before each
-  read, and offset_mv and read_disturb_mv are taken from the node voltage before the read starts.
-  If the node is driven to ``vref`` while the ramp runs, the conversion gain is (C_P + 4 C_E) / C,
-  2.5 % low with C equal to C_P,tot (6.5 LSB at full scale), and the three-level conversion must
-  show it.
-- Offset: offset_mv is measured from the stored node voltage while its plate is still on ``vpl``,
-  and the Monte Carlo bench gives the replica its own stage and bias mirrors. The cell meets 5 mV
-  at mean plus 3 sigma including V_Q minus ``vpl``, either by converting a ``vref`` written into
-  the same cell and subtracting it, or by enlarging the input NMOS and the PMOS source, which
-  would both need about five to eight times their gate area.
+The third review rewrote the read path, and these rules follow the rewritten plan. They replace
+the rules that the second review first gave (a falling ramp, C left at the far end of the span
+before a read, a replica with its own mirrors and a ramp of 272 LSB). The third review's table
+gives the reasons.
+
+- Conversion: the read moves the state's charge onto the floating stage input through the node
+  switches, so the input falls below V_Q by C_F / (C + C_F + C_in) of the state above ``vref``
+  and stays above 0.15 V up to the clamp level. The ramp rests during auto-zero, steps 8 LSB down
+  and rises 280 LSB. The comparator bench converts states at ``vref`` plus 0.1 V, 0.5 V and
+  0.9 V, a white state and one at the clamp level, and level_error_mv shows an error that grows
+  with the level.
+- Read: the stage is never a follower and a comparator at once, and C never faces a floating
+  node. offset_mv and read_disturb_mv are taken from the node voltage with its plate on ``vpl``
+  before the read starts.
+- Offset: the replica that sets ``vpl`` takes the cells' own bias lines, so the mirrors cancel,
+  and the stage input is drawn near 100 um2.
 - Network bench: the step is written in both orientations and the larger node error is printed,
-  as the diffusion bench does.
-- Counter: the count starts when a reference cell written to ``vref`` trips and saturates at 0 and
-  255. The ramp covers 272 LSB in 27.2 us at 10 MHz, and the conversion time in the plan's signal
-  table follows it.
+  as the diffusion bench does. The bench writes the image, diffuses it and runs an inner impulse,
+  and never reads the image back, because four conversions of 28 us a cell would take one to two
+  hours a corner. The write-and-read pattern test of the four state capacitors is the comparator
+  bench on one cell, with each pixel written to its own level and read in turn.
+- Counter: the count starts when a reference conversion of ``vref`` trips and saturates at 0 and
+  255. The ramp covers 280 LSB in 28.0 us at 10 MHz, which leaves 16 LSB at its end for the
+  comparator lag.
 
 Third review
 ------------
