@@ -8,13 +8,16 @@ DIRECTIONS = network.DIRECTIONS
 OFFSETS = dict(zip(DIRECTIONS, network.OFFSETS))
 VERTICAL = ("north", "south")
 
-CONTROL = (["az", "az_b", "phi1", "phi2"]
+CONTROL = (["az", "az_b", "cds", "cds_b", "rst_b"]
+           + [f"sel{k}" for k in PIXELS] + [f"sel{k}_b" for k in PIXELS]
+           + ["phi1", "phi2"]
            + [f"{line}{k}" for line in ("ref", "wr") for k in PIXELS]
            + [f"wr{k}_b" for k in PIXELS]
            + [f"{line}{k}" for line in ("rd", "pl") for k in PIXELS])
 SUPPLY = ["avdd", "avss"]
 MOST_CELLS = 64  # along either axis of an array
-ANALOG = ["vpl", "vref", "vbp", "vcp", "vcn", "cmp"]
+ANALOG = ["vpl", "vref", "ramp", "vab", "sfb", "vbp", "vcp", "vcn", "cmp"]
+PHOTODIODES = [f"pd{k}" for k in PIXELS]
 
 
 class CellError(ValueError):
@@ -53,7 +56,7 @@ def far_terminals():
 
 
 def ports():
-    return SUPPLY + ANALOG + CONTROL + [f"node{k}" for k in PIXELS] + far_terminals()
+    return SUPPLY + ANALOG + PHOTODIODES + CONTROL + [f"node{k}" for k in PIXELS] + far_terminals()
 
 
 def array(rows, cols):

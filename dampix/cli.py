@@ -72,7 +72,7 @@ def predict(arguments):
     corners = arguments.corner.split(",") if arguments.corner != "all" else None
     try:
         table = prediction.run(arguments.sizing, Path(arguments.runs), corners, arguments.spec,
-                               samples=arguments.samples)
+                               workers=arguments.workers, samples=arguments.samples)
     except (prediction.PredictError, gain_stage.SizingFileError, runner.SimulationError,
             render.specification.SpecError) as error:
         print(f"predict: FAIL: {error}")
@@ -91,14 +91,42 @@ def predict(arguments):
 
 
 def measure(arguments):
-    from dampix import diffusion, render as rendering
+    from dampix import cds, diffusion, render as rendering
 
     rows, cols = (2 * side for side in rendering.ARRAY)
     try:
         text = Path(arguments.output).read_text()
+        if arguments.bench == "cds":
+            sweep = (Path(arguments.output).parent / rendering.SWEEP_FILE).read_text()
     except (OSError, UnicodeDecodeError) as error:
         print(f"measure: FAIL: {error}")
         return 1
+    if arguments.bench == "noise":
+        from dampix import noise
+
+        try:
+            found = noise.figures(text)
+        except noise.NoiseError as error:
+            print(f"measure: FAIL: {error}")
+            return 1
+        for line in noise.report(found):
+            print(line)
+        return 0
+    if arguments.bench == "cds":
+        try:
+            spec = render.specification.load(arguments.spec)
+            found = cds.figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+        except (cds.CdsError, render.specification.SpecError) as error:
+            print(f"measure: FAIL: {error}")
+            return 1
+        for pixel, percent in found["per_pixel_pct"].items():
+            print(f"gain_error_{pixel}_pct = {percent:.6g}")
+            print(f"* pixel {pixel}: {cds.LEVELS[pixel]:g} of full scale, follower drop times the CDS gain "
+                  f"{found['levels_v'][pixel]:.4f} V")
+        for name in ("gain_error_pct", "sf_gain", "sf_swing_v", "dark_mv", "dark_rate_mv_per_us", "overrange_node_v",
+                     "brightest_node_v"):
+            print(f"{name} = {found[name]:.6g}")
+        return 0
     try:
         spec = render.specification.load(arguments.spec)
         if arguments.bench == "diffusion":
@@ -184,10 +212,12 @@ def main(argv=None):
     command.add_argument("--runs", default="build/predict")
     command.add_argument("--corner", default="all", help="all, or corners joined by commas")
     command.add_argument("--samples", type=int, default=40, help="Monte Carlo seeds, from 1")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the cores)")
     command.set_defaults(run=predict)
 
-    command = commands.add_parser("measure", help="figures of a kernel or diffusion bench from its ngspice output")
-    command.add_argument("bench", choices=("diffusion", "kernel"))
+    command = commands.add_parser("measure",
+                                  help="figures of a kernel, diffusion, cds or noise bench from its ngspice output")
+    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise"))
     command.add_argument("output", help="what ngspice printed for the bench (signoff: $SIGNOFF_DIR/run.log)")
     command.add_argument("--spec", default=str(render.specification.DEFAULT))
     command.set_defaults(run=measure)

@@ -2,7 +2,6 @@
 
 import math
 import re
-from pathlib import Path
 
 from dampix import runner, values
 
@@ -32,14 +31,7 @@ def kit_constants(root=None):
     The model scales the area term by corner (cap_carea) and keeps the edge term (CJSW) fixed.
     A length of 1 um enters the model as 1, so CJ in F/m2 is F per um2 here and CJSW F per um.
     """
-    if root is None:
-        try:
-            _, kit = runner.kit_root()
-        except runner.SimulationError as error:
-            raise CmimError(str(error)) from None
-    else:
-        kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder = Path(kit) / "models"
+    folder = runner.kit_models(root, CmimError)
     texts = {}
     for name in (CORNER_FILE, MODEL_FILE):
         if not (folder / name).is_file():

@@ -126,12 +126,7 @@ def read_samples(text, tag, rows, cols, count):
         k, row, col = int(match[2]), int(match[3]), int(match[4])
         if not (k < count and row < rows and col < cols):
             raise MeasureError(f"sample outside the {count} x {rows} x {cols} grid: {line.strip()!r}")
-        try:
-            value = float(match[5].strip())
-        except ValueError:
-            raise MeasureError(f"unparsed sample {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"sample is not a finite voltage: {line.strip()!r}")
+        value = values.printed(match[5], "sample", line, MeasureError)
         if not np.isnan(found[k, row, col]):
             raise MeasureError(f"sample s_{tag}_{k}_{row}_{col} printed twice")
         found[k, row, col] = value

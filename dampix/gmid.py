@@ -26,7 +26,7 @@ WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.5, 4.0, 10.0)
 # Lengths above each model's least one, in um. Short lengths lie close, because the threshold
 # bends there and a coarse step misses the current by 25 % between 0.45 um and 0.6 um.
 LENGTHS = (0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5)  # a follower's source sits near 2 V
 VDS = (0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 VGS_STEP = 0.05
 

@@ -4,12 +4,15 @@ import math
 import statistics
 from pathlib import Path
 
-from dampix import diffusion, gain_stage, render, runner, spec as specification
+from dampix import cds, diffusion, gain_stage, render, runner, spec as specification
 from dampix.render import dotted
 
 SAMPLES = 40
 SWITCH_VDS = 0.01
 TAU_STEP = 0.02  # V, small, so that the on-resistance stays that of the top of the range
+SF_HALF_V = 0.02  # gate sweep either side of the predicted point
+SF_STEP_V = 0.005
+SF_SWEEP_FILE = "sf_sweep.txt"
 TOLERANCES = {
     # figure: (kind, tolerance, unit)
     "dc_gain_db": ("absolute", 3.0, "dB"),
@@ -21,6 +24,11 @@ TOLERANCES = {
     "sigma_vq_mv": ("relative", 0.20, "mV"),
     "sigma_per_update": ("relative", 0.03, ""),
     "idd_ua": ("relative", 0.10, "uA"),
+    "cds_gain": ("absolute", 0.005, ""),
+    "sf_gain": ("relative", 0.02, ""),
+    "sf_swing_v": ("relative", 0.10, "V"),
+    "full_scale_fc": ("relative", 0.10, "fC"),
+    "step_v": ("relative", 0.25, "V"),
 }
 
 
@@ -81,6 +89,77 @@ def mc_deck(spec, sizing, corner, samples=SAMPLES):
     return template.render(corner=corner, b=dotted(bias), bias_ua=spec["gain_stage"]["bias_ua"], samples=samples)
 
 
+def sf_deck(sizing, name, corner):
+    low, high = sf_span(sizing, name)
+    gate_v = round((low + high) / 2, 6)
+    parts = {role: dotted({key: _predicted(sizing, "pixel", role, key) for key in ("model", "w", "l")})
+             for role in ("follower", "sink")}
+    template = render.ENVIRONMENT.get_template("benches/predict_sf.sp.j2")
+    return template.render(corner=corner, follower=parts["follower"], sink=parts["sink"],
+                           bias_ua=_predicted(sizing, "pixel", "bias_ua"), gate_v=gate_v, half_v=SF_HALF_V,
+                           start_v=low, stop_v=high, step_v=SF_STEP_V, sweep_file=SF_SWEEP_FILE)
+
+
+def sf_span(sizing, name):
+    gate_v = _predicted(sizing, "pixel", "follower", "predicted", "at", "gate_v", name)
+    if isinstance(gate_v, bool) or not isinstance(gate_v, (int, float)) or not math.isfinite(gate_v):
+        raise PredictError(f"the follower's gate voltage at {name} is not a number: {gate_v!r}")
+    return round(gate_v - SF_HALF_V, 6), round(gate_v + SF_HALF_V, 6)
+
+
+def sweep_slope(text, low, high):
+    """Output step over gate step between the ends of a .dc sweep written by wrdata, which must
+    run from low to high."""
+    try:
+        pairs = cds.read_sweep(text)
+    except cds.CdsError as error:
+        raise PredictError(str(error)) from None
+    (gate_first, out_first), (gate_last, out_last) = pairs[0], pairs[-1]
+
+    # ngspice steps a .dc source by repeated addition, so its ends are held to a tenth of a step
+    slack = SF_STEP_V / 10
+    if abs(gate_first - low) > slack or abs(gate_last - high) > slack:
+        raise PredictError(f"the sweep runs from {gate_first:g} V to {gate_last:g} V, not {low:g} V to {high:g} V")
+    return (out_last - out_first) / (gate_last - gate_first)
+
+
+def sf_gain_of(folder, sizing, name):
+    """Slope of the follower's sweep at one corner, from the file that the sf bench wrote."""
+    path = Path(folder) / SF_SWEEP_FILE
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictError(f"sf bench: {error}") from None
+    try:
+        return sweep_slope(text, *sf_span(sizing, name))
+    except PredictError as error:
+        raise PredictError(f"{path}: {error}") from None
+
+
+def cds_figures_of(folder, spec):
+    """The cds bench's figures, from what it printed and its sweep file."""
+    folder = Path(folder)
+    try:
+        text = (folder / "cds.out").read_text()
+        sweep = (folder / render.SWEEP_FILE).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictError(f"cds bench: {error}") from None
+    try:
+        return cds.figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    except cds.CdsError as error:
+        raise PredictError(f"{folder / 'cds.sp'}: {error}") from None
+
+
+def implied_full_scale(sizing, spec, figures):
+    """The full-scale charge (fC) that the cds bench shows: the middle pixel's light, which the
+    engine's full scale sets, over the span that its follower drop writes."""
+    level = cds.LEVELS[cds.MIDDLE_PIXEL]
+    written = figures["levels_v"][cds.MIDDLE_PIXEL]
+    if not written > 0:
+        raise PredictError(f"the cds bench wrote {written:g} V for its middle pixel")
+    return level * _predicted(sizing, "pixel", "photodiode", "predicted", "full_scale_fc") * spec["signal"]["span"] / written
+
+
 def sigma_from_pairs(differences):
     """Sigma of one stage from the differences of pairs of stages (mV)."""
     if len(differences) < 2:
@@ -94,6 +173,21 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
     cell = render.gain_cell(sizing)
     whole = render.cell_netlist(sizing)
     jobs, keys = [], []
+
+    # CDS AND FOLLOWER BENCHES
+    # The cds runs are the longest, so they enter the pool first. A sweep file left by an earlier
+    # run is removed, so that a run which writes none fails instead of reading old data.
+    for name, corner in corners.items():
+        for bench, deck, sweep in (("cds", render.cds_bench(spec, sizing, corner, ".", own=True), render.SWEEP_FILE),
+                                   ("sf", sf_deck(sizing, name, corner), SF_SWEEP_FILE)):
+            folder = runs / f"{bench}-{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / sweep).unlink(missing_ok=True)
+            if bench == "cds":
+                (folder / "dampix_cell.spice").write_text(whole)
+            jobs.append((deck, folder, bench))
+            keys.append((bench, name))
+
     for name, corner in corners.items():
         for bench, deck in (("kernel", render.kernel_bench(spec, sizing, corner, ".", own=True)),
                             ("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
@@ -119,6 +213,16 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
                 found[(figure, name)] = _figure(figures, figure, job)
         elif bench == "tau":
             found[("tau_ns", name)] = _figure(figures, "tau_ns", job)
+        elif bench == "cds":
+            # The swing ends where the gain falls to 80 % in the bench and at 2 I / gm of the sink in
+            # the engine, so the two are held only to 10 %.
+            figures_of_cds = cds_figures_of(job[1], spec)
+            found[("cds_gain", name)] = figures_of_cds["cds_gain"]
+            found[("sf_swing_v", name)] = figures_of_cds["sf_swing_v"]
+            found[("full_scale_fc", name)] = implied_full_scale(sizing, spec, figures_of_cds)
+            found[("step_v", name)] = figures_of_cds["clamp_step_v"]
+        elif bench == "sf":
+            found[("sf_gain", name)] = sf_gain_of(job[1], sizing, name)
         elif bench == "kernel":
             output = (Path(job[1]) / "kernel.out").read_text()
             rows, cols = (2 * side for side in render.ARRAY)
@@ -152,6 +256,11 @@ def predictions(sizing, corners):
             found[(figure, name)] = _predicted(sizing, "exchange_switch", "predicted", figure, name)
         found[("sigma_per_update", name)] = _predicted(sizing, "capacitors", "predicted", "sigma_per_update")
         found[("idd_ua", name)] = _predicted(sizing, "gain_stage", "predicted", "idd_ua", name)
+        found[("cds_gain", name)] = _predicted(sizing, "capacitors", "predicted", "cds_gain")
+        found[("sf_gain", name)] = _predicted(sizing, "pixel", "follower", "predicted", "sf_gain", name)
+        found[("sf_swing_v", name)] = _predicted(sizing, "pixel", "follower", "predicted", "sf_swing_v", name)
+        found[("full_scale_fc", name)] = _predicted(sizing, "pixel", "photodiode", "predicted", "full_scale_fc")
+        found[("step_v", name)] = _predicted(sizing, "pixel", "clamp", "predicted", "step_v", name)
     found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
     return found
 
@@ -174,7 +283,7 @@ def format_rows(table):
         if kind == "relative":
             difference, allowed = f"{100 * row['difference']:+.1f} %", f"{100 * tolerance:g} %"
         else:
-            difference, allowed = f"{row['difference']:+.4g} {unit}", f"{tolerance:g} {unit}"
+            difference, allowed = f"{row['difference']:+.4g} {unit}".rstrip(), f"{tolerance:g} {unit}".rstrip()
         lines.append(f"{row['figure']:16} {row['corner']:8} {row['predicted']:11.5g} {row['simulated']:11.5g} "
                      f"{difference:>12} {allowed:>10}  {'ok' if row['ok'] else 'MISS'}")
     return lines

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from dampix import cell, diffusion, gain_stage, spec as specification
+from dampix import cds, cell, diffusion, gain_stage, noise, spec as specification
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dampix_cell.limits.toml"
@@ -62,13 +62,13 @@ def gain_bench(spec, sizing, corner, cells, own, probe=()):
 
 def cell_netlist(sizing):
     """dampix_cell with the gain stage's subcircuit ahead of it, so the file stands alone."""
-    for key in ("capacitors", "cell_switches", "autozero_switch"):
+    for key in ("capacitors", "cell_switches", "autozero_switch", "pixel"):
         if key not in sizing:
             raise gain_stage.SizingFileError(f"the sizing lacks {key}; run dampix size")
     template = ENVIRONMENT.get_template("cells/dampix_cell.spice.j2")
     text = template.render(ports=cell.ports(), pixels=list(cell.PIXELS), links=cell.links(),
                            c=dotted(sizing["capacitors"]["drawn"]), s=dotted(sizing["cell_switches"]),
-                           az=dotted(sizing["autozero_switch"]["halves"]))
+                           az=dotted(sizing["autozero_switch"]["halves"]), p=dotted(sizing["pixel"]))
     return gain_cell(sizing) + "\n" + text
 
 
@@ -83,10 +83,16 @@ def instances(rows, cols, lines):
 
 
 def _line(name, port, reference="ref"):
+    # Photodiodes held in reset, follower off and C's left plate on a ramp at 0 V
     fixed = {"avss": "0", "vpl": "vpl", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "az": "on", "az_b": "0",
-             "phi1": "phi1", "phi2": "phi2"}
+             "phi1": "phi1", "phi2": "phi2", "ramp": "0", "vab": "0", "sfb": "0", "cds": "0", "cds_b": "on",
+             "rst_b": "0"}
     if port in fixed:
         return fixed[port]
+    if port in cell.PHOTODIODES:
+        return f"{port}_{name}"
+    if port.startswith("sel"):
+        return "on" if port.endswith("_b") else "0"
     if port in ("avdd", "vref", "cmp"):
         return f"{port}_{name}"
     if port.startswith("ref"):
@@ -181,6 +187,78 @@ def kernel_bench(spec, sizing, corner, cells, own):
     )
 
 
+CDS_CELL = "dut"
+SWEEP_STEP = 0.01  # V, the follower sweep
+SWEEP_FILE = "follower_sweep.txt"
+REPLICA_COPIES = 16  # of the follower in each replica of the clamp line
+
+
+def single_cell_lines(name, port):
+    """Nets of a lone cell whose control lines are its own port names."""
+    if port in ("avdd", "cmp"):
+        return f"{port}_{name}"
+    if port == "avss":
+        return "0"
+    return port
+
+
+def pixel_periphery(spec, sizing):
+    """What the cds and noise benches share beside the array's periphery: the sink's mirror and
+    the clamp line. The clamp line comes from a replica clamp carrying the over-range
+    photocurrent, whose source an ideal amplifier holds where a replica follower sits
+    pixel.clamp_v / CDS gain below a follower with its gate on the supply, so that the clamp
+    tracks the follower's gain at every corner."""
+    pixel = sizing.get("pixel")
+    if not isinstance(pixel, dict):
+        raise gain_stage.SizingFileError("the sizing lacks pixel; run dampix size")
+    try:
+        full_scale_fc = pixel["photodiode"]["predicted"]["full_scale_fc"]
+        parts = {role: dotted(pixel[role]) for role in ("sink", "clamp", "follower")}
+        bias_ua = pixel["bias_ua"]
+    except (KeyError, TypeError) as error:
+        raise gain_stage.SizingFileError(f"the sizing's pixel lacks {error}") from None
+    exposure_ns = 1000 * spec["pixel"]["exposure_us"]
+    full_scale_na = full_scale_fc / exposure_ns * 1e3
+    return {
+        "sf_bias_ua": bias_ua, **parts, "full_scale_fc": full_scale_fc, "full_scale_na": full_scale_na,
+        "exposure_ns": exposure_ns,
+        "replica_na": f"{cds.LEVELS[cds.OVERRANGE_PIXEL] * full_scale_na:.6g}",
+        "clamp_drop_v": round(spec["pixel"]["clamp_v"] / spec["capacitors"]["cds_gain"], 6),
+        "copies": REPLICA_COPIES,
+    }
+
+
+def cds_bench(spec, sizing, corner, cells, own):
+    periphery = pixel_periphery(spec, sizing)
+    found = [(CDS_CELL, nets) for _, nets in instances(1, 1, lambda name, port: single_cell_lines(CDS_CELL, port))]
+    timing = cds.schedule(periphery["exposure_ns"], spec["pixel"]["brightest"])
+    lines = []
+    for name, windows in timing["lines"].items():
+        if name == "rst_b":
+            continue
+        lines.append((name, diffusion.pwl(windows, "{vdd}")))
+        if name == "az" or name.startswith(("sel", "wr")):
+            lines.append((f"{name}_b", diffusion.pwl(windows, "0", "{vdd}")))
+    lines.append(("rst_b", diffusion.pwl(timing["lines"]["rst_b"], "{vdd}")))
+    light = [(k, cds.current_pwl(windows, periphery["full_scale_na"])) for k, windows in timing["light"].items()]
+
+    def probe(k, quantity):
+        if quantity == "node":
+            return cell.pixel_net(*cell.PIXELS[k])
+        return f"pd{k}" if quantity.startswith("pd") else f"x{CDS_CELL}.sfo"
+
+    template = ENVIRONMENT.get_template("benches/cds.sp.j2")
+    return template.render(
+        **_array_bench(spec, sizing, corner, cells, own, found), **periphery,
+        vref=spec["signal"]["vref"], lines=lines, light=light,
+        levels=[f"{level:g}" for level in cds.LEVELS.values()], brightest=f"{spec['pixel']['brightest']:g}",
+        samples=[(name, k, quantity, time, probe(k, quantity)) for name, k, quantity, time in timing["samples"]],
+        stop_ns=timing["end"],
+        sweep_top=round(max(known.vdd for known in corners().values()) + 0.3, 3), sweep_step=SWEEP_STEP,
+        sweep_file=SWEEP_FILE, cell=CDS_CELL,
+    )
+
+
 def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
     spec = specification.load(spec_path)
     build = Path(build)
@@ -194,6 +272,8 @@ def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
         build / "benches" / "gain.sp": gain_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "diffusion.sp": diffusion_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "kernel.sp": kernel_bench(spec, sizing, tt, "../cells", own=False),
+        build / "benches" / "cds.sp": cds_bench(spec, sizing, tt, "../cells", own=False),
+        build / "benches" / "noise.sp": noise.noise_bench(spec, sizing, tt, "../cells", own=False),
     }
     for path, text in texts.items():
         path.write_text(text)

@@ -21,6 +21,16 @@ def kit_root():
     return root, path
 
 
+def kit_models(root=None, error=SimulationError):
+    """The kit's ngspice model folder, under root or under PDK_ROOT; error is raised without one."""
+    if root is not None:
+        return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    try:
+        return kit_root()[1] / "models"
+    except SimulationError as found:
+        raise error(str(found)) from None
+
+
 def run(deck_text, folder, name="deck"):
     """Runs one ngspice deck in its own folder and returns the figures it printed."""
     root, kit = kit_root()

@@ -4,7 +4,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from dampix import cmim, equations, gmid, handcalc, parasitics, spec as specification
+from dampix import cds, cmim, equations, gmid, handcalc, parasitics, photodiode, spec as specification
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -26,7 +26,14 @@ HELD = {
     "ron_ohm": "operating point of the switch (dampix predict, 25 %)",
     "idd_ua": "mean supply current of the cells during the update of the kernel bench (dampix predict, 10 %); "
               "the source copies the bench's reference 1:1",
+    "sf_gain": "slope of a .dc sweep of the follower's gate around the middle of the span (dampix predict, 2 %)",
+    "cds_gain": "slope of the node against the follower's drop in the cds bench (dampix predict, 0.5 % absolute)",
+    "step_v": "the over-range photodiode at t1 less the brightest one, in the cds bench (dampix predict, 25 %)",
 }
+SINK_LENGTH = 2.0  # um
+SINK_SATURATION_V = 0.2  # 2 I / gm of the sink at every corner
+SINK_VDS = 0.5
+CLAMP_SHARE = 0.8  # of the room above the clamp level; the rest is left to the periphery's replica
 
 
 class SizingError(ValueError):
@@ -442,6 +449,240 @@ def size_autozero_switch():
     }
 
 
+# PIXEL AND SOURCE FOLLOWER
+def follower_point(table, follower, sink, current, gate_v, vdd):
+    """Output, gain and sink saturation voltage of the follower with its gate at gate_v and its
+    drain on the supply. The gain counts the body effect and both output conductances."""
+    from scipy.optimize import brentq
+
+    def excess(out):
+        return gate_v - out - table.at_current("vgs", current, follower["w"], follower["l"], vdd - out, out)
+
+    low = max(0.05, vdd - table.axes["vds"][-1])
+    high = min(gate_v - 0.05, table.axes["vsb"][-1])
+    try:
+        if excess(low) < 0 or excess(high) > 0:
+            raise SizingError(f"the follower w={follower['w']:g} l={follower['l']:g} has no output for a gate at "
+                              f"{gate_v:.3f} V at {table.corner}")
+        out = brentq(excess, low, high, xtol=1e-6)
+    except gmid.GmidError as error:
+        raise SizingError(f"the follower leaves its tables: {error}") from None
+    small = {q: table.at_current(q, current, follower["w"], follower["l"], vdd - out, out)
+             for q in ("gm", "gmb", "gds")}
+    sink_gm = table.at_current("gm", current, sink["w"], sink["l"], max(out, SINK_VDS))
+    sink_gds = table.at_current("gds", current, sink["w"], sink["l"], max(out, SINK_VDS))
+    gain = small["gm"] / (small["gm"] + small["gmb"] + small["gds"] + sink_gds)
+    return {"out": out, "gain": gain, "sink_saturation_v": 2 * current / sink_gm}
+
+
+def follower_gate(table, follower, sink, current, out_v, vdd):
+    """The gate voltage that puts the follower's output at out_v."""
+    try:
+        return out_v + table.at_current("vgs", current, follower["w"], follower["l"], vdd - out_v, out_v)
+    except gmid.GmidError as error:
+        raise SizingError(f"the follower leaves its tables: {error}") from None
+
+
+def size_sink(tables, corners, current):
+    """The narrowest sink of SINK_LENGTH whose saturation voltage stays below SINK_SATURATION_V."""
+    for w in gmid.WIDTHS:
+        part = device(NMOS, w, SINK_LENGTH)
+        try:
+            saturation = {name: 2 * current / tables.get(NMOS, name).at_current("gm", current, w, SINK_LENGTH,
+                                                                                  SINK_VDS)
+                          for name in corners}
+        except gmid.GmidError:
+            continue
+        if max(saturation.values()) <= SINK_SATURATION_V:
+            part["predicted"] = {"saturation_v": {name: round(value, 4) for name, value in saturation.items()},
+                                 "why": f"narrowest width of {SINK_LENGTH:g} um length with 2 I / gm at most "
+                                        f"{SINK_SATURATION_V:g} V at every corner"}
+            return part
+    raise SizingError(f"pixel.sf_bias_ua: no sink of {SINK_LENGTH:g} um length keeps 2 I / gm below "
+                      f"{SINK_SATURATION_V:g} V")
+
+
+def size_follower(tables, corners, spec, sink, current):
+    """The follower of least gate area whose gain reaches pixel.sf_min_gain at every corner, at the
+    reset level and in the middle of the span, and whose swing at ss_hot holds the over-range level.
+
+    The gate area is kept least because the follower's gate loads the photodiode."""
+    gain_of_stage = spec["capacitors"]["cds_gain"]
+    span_out = spec["signal"]["span"] / gain_of_stage
+    needed = spec["pixel"]["overrange_v"] / gain_of_stage
+    least = spec["pixel"]["sf_min_gain"]
+    best = None
+    candidates = sorted(((w * l, w, l) for w in gmid.WIDTHS for l in gmid.lengths(NMOS)))
+    for _, w, l in candidates:
+        part = device(NMOS, w, l)
+        try:
+            found = {}
+            for name, corner in corners.items():
+                table = tables.get(NMOS, name)
+                reset = follower_point(table, part, sink, current, corner.vdd, corner.vdd)
+                gate_mid = follower_gate(table, part, sink, current, reset["out"] - span_out / 2, corner.vdd)
+                middle = follower_point(table, part, sink, current, gate_mid, corner.vdd)
+                found[name] = {"reset": reset, "middle": middle, "gate_mid": gate_mid}
+        except SizingError:
+            continue
+        gains = [point[kind]["gain"] for point in found.values() for kind in ("reset", "middle")]
+        swing = found["ss_hot"]["reset"]["out"] - found["ss_hot"]["reset"]["sink_saturation_v"]
+        if min(gains) >= least and swing >= needed:
+            part["predicted"] = {
+                "sf_gain": {name: round(point["middle"]["gain"], 5) for name, point in found.items()},
+                "sf_gain_reset": {name: round(point["reset"]["gain"], 5) for name, point in found.items()},
+                "reset_out_v": {name: round(point["reset"]["out"], 4) for name, point in found.items()},
+                "sf_swing_v": {name: round(point["reset"]["out"] - point["reset"]["sink_saturation_v"], 4)
+                               for name, point in found.items()},
+                "span_over_gain_v": round(span_out, 4),
+                "overrange_over_gain_v": round(needed, 4),
+                "at": {"gate_v": {name: round(point["gate_mid"], 4) for name, point in found.items()},
+                       "current_ua": current * 1e6, "drain": "supply of the corner"},
+                "why": "least gate area with pixel.sf_min_gain at every corner and the over-range swing at ss_hot",
+            }
+            part["held_against"] = {"sf_gain": HELD["sf_gain"]}
+            return part, found
+        if best is None or swing > best[0]:
+            best = (swing, min(gains), w, l)
+    reached = f"; the widest swing is {best[0]:.3f} V (gain {best[1]:.3f}, w {best[2]:g} l {best[3]:g})" if best else ""
+    raise SizingError(f"pixel.sf_min_gain = {least:g}: no follower of the tables reaches it with a swing of "
+                      f"{needed:.3f} V at ss_hot{reached}")
+
+
+def clamp_step(table, w, l, vdd, level, replica_a, brightest_a):
+    """How far a photodiode on a clamp falls below level when its current rises from replica_a to
+    brightest_a, with the clamp's gate where the replica puts it. The body effect of the falling
+    source is counted, because the clamp's bulk is avss."""
+    from scipy.optimize import brentq
+
+    if brightest_a <= replica_a:
+        return 0.0
+    gate = level + table.at_current("vgs", replica_a, w, l, vdd - level, level)
+
+    def excess(source):
+        return gate - source - table.at_current("vgs", brightest_a, w, l, vdd - source, source)
+
+    low = max(table.axes["vsb"][0], vdd - table.axes["vds"][-1])
+    if excess(level) >= 0 or excess(low) <= 0:
+        raise gmid.GmidError(f"no source of the clamp w={w:g} l={l:g} carries {brightest_a:.3g} A below {level:.3f} V")
+    return level - brentq(excess, low, level, xtol=1e-6)
+
+
+def size_clamp(tables, corners, spec, follower_gain, replica_a, brightest_a, clamp_drop_v):
+    """The anti-blooming clamp of least gate area whose node at the brightest photocurrent stays
+    below pixel.overrange_v at every corner, with CLAMP_SHARE of the room above pixel.clamp_v.
+
+    The replica holds the node at pixel.clamp_v when the clamp carries the replica's current, so
+    a brighter pixel rises by the clamp's gate-source step between the two currents, seen at the
+    node, and by 3 sigma of the clamp's threshold offset against its replica."""
+    coefficient = tables.mismatch[NMOS]["a_vth_mv_um"]
+    room = spec["pixel"]["overrange_v"] - spec["pixel"]["clamp_v"]
+    to_node = spec["capacitors"]["cds_gain"] * follower_gain
+    candidates = sorted((w * l, l, w) for w in gmid.WIDTHS for l in gmid.lengths(NMOS))
+    best = None
+    for _, l, w in candidates:
+        sigma = math.sqrt(2) * coefficient / math.sqrt(w * l) * 1e-3 * to_node
+        steps = {}
+        try:
+            for name, corner in corners.items():
+                table = tables.get(NMOS, name)
+                steps[name] = clamp_step(table, w, l, corner.vdd, corner.vdd - clamp_drop_v, replica_a, brightest_a)
+        except gmid.GmidError:
+            continue
+        rises = {name: to_node * step for name, step in steps.items()}
+        used = max(rises.values()) + 3 * sigma
+        if best is None or used < best[0]:
+            best = (used, w, l)
+        if used <= CLAMP_SHARE * room:
+            part = device(NMOS, w, l)
+            part["predicted"] = {
+                "rise_v": {name: round(value, 4) for name, value in rises.items()},
+                "step_v": {name: round(value, 4) for name, value in steps.items()},
+                "sigma_node_mv": round(1000 * sigma, 3),
+                "replica_na": round(replica_a * 1e9, 3),
+                "brightest_na": round(brightest_a * 1e9, 3),
+                "why": "least gate area whose node rises from the replica's current to the brightest one, with 3 "
+                       f"sigma of its offset against the replica, within {100 * CLAMP_SHARE:g} % of the room between "
+                       "pixel.clamp_v and pixel.overrange_v",
+            }
+            part["held_against"] = {"step_v": HELD["step_v"]}
+            return part
+    reached = f"; the least is {1000 * best[0]:.1f} mV (w {best[1]:g} l {best[2]:g})" if best else ""
+    raise SizingError(f"pixel.brightest = {spec['pixel']['brightest']:g}: no clamp of the tables holds the node's "
+                      f"rise at {brightest_a * 1e9:.4g} nA within {1000 * CLAMP_SHARE * room:.0f} mV above "
+                      f"pixel.clamp_v{reached}")
+
+
+def size_pixel(tables, spec, runs=None):
+    """The photodiode, its reset, select and clamp, the source follower and its sink, and C's
+    left-plate switch, with the photodiode charges that the cds bench writes.
+
+    The full-scale charge counts the junction and the devices on the photodiode's node. The clamp
+    is among those devices and is sized for the brightest photocurrent, which follows from that
+    charge, so the two are found together in a few passes."""
+    corners = {name: corner for name, corner in tables.corners.items() if name in CORNERS}
+    current = spec["pixel"]["sf_bias_ua"] * 1e-6
+    least = {model: device(model, gmid.MODELS[model]["w_min"], gmid.MODELS[model]["l_min"]) for model in (NMOS, PMOS)}
+    sink = size_sink(tables, corners, current)
+    follower, points = size_follower(tables, corners, spec, sink, current)
+
+    # photodiode drops at tt: full scale and the clamp level, from the follower's output
+    gain = spec["capacitors"]["cds_gain"]
+    table, vdd = tables.get(NMOS, "tt"), corners["tt"].vdd
+    reset_out = points["tt"]["reset"]["out"]
+    drops = {}
+    for name, above in (("full_scale", spec["signal"]["span"]), ("clamp", spec["pixel"]["clamp_v"])):
+        drops[name] = vdd - follower_gate(table, follower, sink, current, reset_out - above / gain, vdd)
+    side = spec["pixel"]["photodiode_um"]
+    constants = photodiode.kit_constants()
+    junction_fc = photodiode.charge(side, side, vdd, vdd - drops["full_scale"], constants)
+    per_amp = 1e-15 / (spec["pixel"]["exposure_us"] * 1e-6)  # fC over the exposure, in A
+    halves = {"nmos": dict(least[NMOS]), "pmos": dict(least[PMOS])}
+    pixel = {
+        "reset": dict(least[PMOS], why="least size; a PMOS resets the photodiode to the full supply"),
+        "select": {half: dict(part) for half, part in halves.items()},
+        "follower": follower,
+        "sink": sink,
+        "left": {half: dict(part) for half, part in halves.items()},
+        "bias_ua": spec["pixel"]["sf_bias_ua"],
+        "why": {"select": "transmission gate of least halves, because the photodiode sits near the supply",
+                "left": "transmission gate of least halves; C's left plate takes the follower (near 2 V) or the ramp"},
+    }
+    gate_ff = 1e15 * table.at_current("cgg", current, follower["w"], follower["l"], vdd - reset_out, reset_out)
+    devices = gate_ff  # first pass: the follower's gate alone
+    clamp = None
+    for _ in range(PASSES):
+        full_scale_fc = junction_fc + devices * drops["full_scale"]
+        brightest_a = spec["pixel"]["brightest"] * full_scale_fc * per_amp
+        replica_a = cds.LEVELS[cds.OVERRANGE_PIXEL] * full_scale_fc * per_amp
+        sized_clamp = size_clamp(tables, corners, spec, follower["predicted"]["sf_gain"]["tt"], replica_a,
+                                 brightest_a, drops["clamp"])
+        if clamp is not None and (sized_clamp["w"], sized_clamp["l"]) == (clamp["w"], clamp["l"]):
+            clamp = sized_clamp
+            break
+        clamp = sized_clamp
+        pixel["clamp"] = clamp
+        level = vdd - drops["clamp"]
+        clamp_gate_v = level + table.at_current("vgs", replica_a, clamp["w"], clamp["l"], vdd - level, level)
+        with tempfile.TemporaryDirectory() as scratch:
+            devices = photodiode.devices_ff(pixel, corners["tt"], vdd - drops["full_scale"] / 2, clamp_gate_v,
+                                            Path(runs or scratch) / "photodiode_node")
+    else:
+        raise SizingError(f"the clamp and the photodiode's full-scale charge did not agree in {PASSES} passes")
+    pixel["clamp"] = clamp
+    pixel["photodiode"] = {"w": side, "l": side, "predicted": {
+        "capacitance_ff": round(photodiode.capacitance(side, side, vdd, constants), 3),
+        "devices_ff": round(devices, 3),
+        "full_scale_drop_v": round(drops["full_scale"], 4),
+        "clamp_drop_v": round(drops["clamp"], 4),
+        "full_scale_fc": round(junction_fc + devices * drops["full_scale"], 3),
+        "at": {"corner": "tt", "reset_v": vdd, "devices_at_v": round(vdd - drops["full_scale"] / 2, 4)},
+        "why": "pixel.photodiode_um; the charges count the junction and the devices on its node (AC run at the "
+               "middle of the drop)",
+    }}
+    return pixel
+
+
 # CAPACITORS
 def size_capacitors(spec, parasitic=None, constants=None):
     """C_P and C_E whose alpha, with the node and exchange-plate parasitics, is that of
@@ -479,7 +720,7 @@ def size_capacitors(spec, parasitic=None, constants=None):
     found["held_against"] = {
         "sigma_per_update": "weight ratio of the kernel bench, one update (dampix predict, 3 %)",
         "alpha": "node error of the diffusion bench against the network model (signoff, diffusion_error)",
-        "cds_gain": "cds bench (not built yet)",
+        "cds_gain": HELD["cds_gain"],
     }
     return found
 
@@ -508,6 +749,7 @@ def size(spec, tables, runs=None):
     else:
         raise SizingError(f"the exchange switch and C_E did not agree in {PASSES} passes")
     switches["exchange"] = settled
+    capacitors["held_against"]["cds_gain"] = HELD["cds_gain"]
     return {
         "generator": "dampix size (dampix.sizing), from the specification and the gm/ID tables",
         "capacitors": capacitors,
@@ -516,6 +758,7 @@ def size(spec, tables, runs=None):
         "exchange_switch": settled,
         "cell_switches": switches,
         "autozero_switch": size_autozero_switch(),
+        "pixel": size_pixel(tables, spec, runs),
     }
 
 
@@ -545,6 +788,12 @@ def summary(sized):
         for kind in ("switch", "dummy"):
             part = entry[kind]
             lines.append(f"{'az ' + half + ' ' + kind:22} {part['model']:13} {part['w']:6.2f} {part['l']:6.2f}")
+    pixel = sized["pixel"]
+    for role in ("follower", "sink", "clamp", "reset"):
+        part = pixel[role]
+        lines.append(f"{role:22} {part['model']:13} {part['w']:6.2f} {part['l']:6.2f}")
+    follower = pixel["follower"]["predicted"]
+    sf_gains = ", ".join(f"{name} {value:.3f}" for name, value in follower["sf_gain"].items())
     gains = ", ".join(f"{name} {value:.1f}" for name, value in predicted["dc_gain_db"].items())
     trips = ", ".join(f"{name} {value:.3f}" for name, value in predicted["trip_v"].items())
     capacitors = sized["capacitors"]
@@ -555,5 +804,11 @@ def summary(sized):
         "replica four times wider)",
         f"capacitors fF: C {capacitors['c_ff']:g}, C_F {capacitors['cf_ff']:g}, C_P {capacitors['cp_ff']:g}, "
         f"C_E {capacitors['ce_ff']:g}",
+        f"follower gain: {sf_gains}",
+        f"follower swing at ss_hot: {follower['sf_swing_v']['ss_hot']:.3f} V against span / CDS gain "
+        f"{follower['span_over_gain_v']:.3f} V (over-range {follower['overrange_over_gain_v']:.3f} V)",
+        f"photodiode: {pixel['photodiode']['predicted']['capacitance_ff']:.1f} fF at reset, full scale "
+        f"{pixel['photodiode']['predicted']['full_scale_fc']:.1f} fC over "
+        f"{pixel['photodiode']['predicted']['full_scale_drop_v']:.3f} V at tt",
     ]
     return lines

@@ -63,6 +63,16 @@ SCHEMA = {
         "sigma_vq_mv": Key("largest sigma of the auto-zero level from the stage's own mismatch, mV", 0.0),
         "trip_v": Key("auto-zero level (input trip voltage) at tt, V", 0.0),
     },
+    "pixel": {
+        "photodiode_um": Key("side of the square photodiode junction, um", 0.78, 20.0, least_open=False),
+        "sf_bias_ua": Key("source-follower current while a pixel is written, uA", 0.0, 100.0),
+        "sf_min_gain": Key("least source-follower gain at every corner", 0.0, 1.0, most_open=True),
+        "clamp_v": Key("node above vref at which the clamp holds an over-range pixel, V", 0.0),
+        "overrange_v": Key("node above vref that an over-range pixel may reach at most, V", 0.0),
+        "exposure_us": Key("shortest exposure, which sets the largest full-scale photocurrent, us", 0.0),
+        "brightest": Key("brightest photocurrent that the clamp holds below pixel.overrange_v, in full scales",
+                         2.0, 1000.0, least_open=False),
+    },
 }
 
 
@@ -113,6 +123,10 @@ def relations(spec):
         found.append(f"signal.vref + signal.span = {top:g} V must stay below supply.avdd")
     if spec["gain_stage"]["trip_v"] >= spec["supply"]["avdd"]:
         found.append("gain_stage.trip_v must stay below supply.avdd")
+    pixel = spec["pixel"]
+    if not spec["signal"]["span"] < pixel["clamp_v"] < pixel["overrange_v"]:
+        found.append(f"pixel.clamp_v = {pixel['clamp_v']:g} V must lie above signal.span and below "
+                     "pixel.overrange_v")
     if 2 * spec["diffusion"]["nonoverlap_ns"] >= spec["diffusion"]["cycle_ns"] / 2:
         found.append("diffusion.nonoverlap_ns leaves no phase inside diffusion.cycle_ns")
     return found

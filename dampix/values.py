@@ -37,3 +37,15 @@ def count(name, value, error, least=0, most=None):
         bounds = f"between {least} and {most}" if most is not None else f"at least {least}"
         raise error(f"{name} must be {bounds}, got {value!r}")
     return int(value)
+
+
+def printed(text, kind, line, error):
+    """The finite number that a printed line holds in text; an unparsed or infinite one raises
+    error and names the line."""
+    try:
+        value = float(text.strip())
+    except ValueError:
+        raise error(f"unparsed {kind} {line.strip()!r}") from None
+    if not np.isfinite(value):
+        raise error(f"{kind} is not finite: {line.strip()!r}")
+    return value

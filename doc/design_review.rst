@@ -10,7 +10,8 @@ The plan was reviewed three times, by reading and hand calculation, and the size
 once more, with ngspice. We list what each review found, what the plan does about it and which
 test or run covers it. Today the gain bench, the sizing engine with its predictions, the
 ``dampix check-guard`` layout script, the network model, and the exchange network of
-``dampix_cell`` with its kernel and diffusion benches exist, the latter on the schematic only.
+``dampix_cell`` with its kernel and diffusion benches, and its pixels, source follower and CDS
+write with the cds and noise benches exist, the latter two on the schematic only.
 The network model reproduces the figures of the second and third findings (see the network model
 note).
 
@@ -32,7 +33,7 @@ First review
      - C_P and its four C_E share one plate net. It rests on ``vpl`` and goes to the stage input
        for the write, so the gain is C / C_P,tot.
      - cds bench, gain_error_pct and dark_mv at three levels and three corners
-     - No
+     - Yes, on the schematic (see "Pixel and CDS write")
    * - One cell closed on itself settles to its mean within a few updates, so C_E drawn 30 % large
        reads 0.008 %.
      - Blocks a fault
@@ -53,14 +54,15 @@ First review
      - The plate rests on ``vpl``, so the node stays within a few mV of its final value. Every
        switch whose terminal can exceed 1.8 V is a transmission gate.
      - ripple bench at the 90 % level at ss_hot
-     - No
+     - In part: the cds bench writes 90 % at ss_hot through the transmission gate; the ripple
+       bench is not built yet
    * - An NMOS photodiode reset stops near 1.9 V at ss_hot and leaves the SF about 0.8 V of swing
        for a 1.0 V span.
      - Wrong figure
      - PMOS hard reset to ``avdd`` and a transmission-gate select. The engine prints the SF swing
        at ss_hot.
      - cds bench, sf_swing_v at ss_hot
-     - No
+     - Yes, on the schematic (see "Pixel and CDS write")
    * - Flipping C_P around the stage moved its plate from ``avss`` to V_Q, and the node and plate
        parasitics took 13.7 mV (3.5 LSB) from the state.
      - Wrong figure
@@ -205,7 +207,10 @@ states in range. Five faults were found, and the plan was changed for each.
      - Wrong figure
      - An anti-blooming clamp on each photodiode holds the node at or below ``vref`` + 1.2 V.
      - An over-range pixel in the cds and comparator benches
-     - No
+     - Yes in the cds bench, on the schematic. The goals on overrange_node (twice full scale) and
+       brightest_node (20 full scales) hold the node at or below 1.7 V at every corner, in the
+       CI run of the commit "Pixel, source follower and CDS write, with the cds and noise
+       benches" (see "Pixel and CDS write" below). The comparator bench is not built yet.
    * - The comparator lag overran the end of the ramp. The input sees 0.46 of the ramp, so the
        run-on is 8.8 LSB at tt and up to about 11 LSB, past a ramp with 8 LSB of end margin.
      - Wrong figure
@@ -282,7 +287,9 @@ the replica and the new scheme at every corner with ngspice and by hand.
        hand stage. The reference trip cancels it in the codes, and offset_mv will carry it.
      - The reviewer's read transients
    * - The noise budget leaves out the auto-zero sample, which the larger input makes larger.
-     - To redo with the cds and noise benches
+     - Measured: the noise bench reads 439 uV (tt), 499.8 uV (ss_hot) and 383 uV (ff_cold), with the
+       auto-zero sample the larger of the two (see the note "Pixel, source follower and CDS
+       write")
      - kT/C on C_F (235 uV), the write sample (about 300 uV) and the auto-zero sample (about
        225 uV) add to about 440 uV, under the 500 uV stretch row but above the plan's 360 uV.
        The write loop's output noise from 100 kHz to 10 GHz is 296 uV at tt and 324 uV at
@@ -308,6 +315,85 @@ Rules for the read and conversion
 - The ripple bench shows the trip shift on the ramp scale, which is 1 / 0.33 times the shift at
   the stage input, so the plan's 1 mV at the input becomes about 3.1 mV against 3.9 mV.
 - The auto-zero window is at least 0.5 us.
+
+Pixel and CDS write
+-------------------
+
+The pixel, the source follower and the CDS write were built to the plan, with details that the
+plan leaves open: a lone PMOS reset on an active-low line, a replica for the clamp line, the
+write's timing and a cds bench that writes each pixel in the dark and under light. A reviewer with
+no part in them was given the requirements, the plan and the note "Pixel, source follower and CDS
+write", and worked the write at every corner with ngspice, on the cds bench with its timing,
+levels and stimuli changed (56 runs). A second reviewer, also new to the design, checked the fixes
+the same way (34 runs) and found two more faults. The runs were kept outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - A write remembered the one before. Auto-zero had not settled at t0, 400 ns after the start
+       of the write, from the SF's jump back to its reset level. A 10 % pixel written after a
+       90 % or an over-range one read -7.7 % to -9.0 % at ss_hot. The bench wrote its levels in
+       rising order and missed it.
+     - Blocks a row
+     - t0 lies 900 ns after the start of the write. The bench writes the 10 % pixel right after
+       the over-range one. The second reviewer found at most 0.04 mV of memory after 90 %, twice
+       and 20 times full scale at every corner.
+     - spec:cds_gain_error, pixel 3 of the cds bench
+     - Yes, on the schematic
+   * - The clamp line did not follow the corner. The replica held its source at a drop computed
+       at tt, so at ss_hot the clamp sat 57 mV above white and took 3.2 % of a white pixel's
+       signal with the light on until t1. The gain row, taken against the SF drop, cannot see it.
+     - Wrong figure
+     - An amplifier holds the replica's source where a replica SF sits clamp_v over the CDS gain
+       below one with its gate on the supply. The second reviewer measured 0.17 %, 0.52 % and
+       0.02 % taken at white (tt, ss_hot, ff_cold), 1.5 % with every offset stacked at ss_hot.
+     - The second review's runs with the clamp on and off
+     - Yes, in the bench's periphery
+   * - The node of an over-range pixel passed ``vref`` + 1.2 V at 10 to 15 times the replica's
+       current, because the W 0.3 um clamp left weak inversion (1.85 V to 1.90 V at 100 times).
+     - Wrong figure
+     - The specification states the brightest light the clamp must hold (``pixel.brightest``, 20
+       full scales over ``pixel.exposure_us``). The engine sizes the clamp for its rise to that
+       light and its mismatch within 80 % of the room, which gives W 10 um, and draws the replica
+       SFs as 16 copies. The bench writes a pixel at the brightest light.
+     - Goals on overrange_node and brightest_node, 1.5 V to 1.7 V at every corner
+     - Yes, on the schematic
+   * - A bright scene pulled the clamp line down through the gates of an array's clamps, which
+       the replica's 0.1 uA could not restore. Among 256 lit pixels an over-range node reached
+       2.0 V, and a pixel at 90 % moved by 7.5 mV.
+     - Blocks a stretch row
+     - The periphery buffers the replica's gate onto ``vab``. The bench's buffer is ideal, and the
+       drive of a real one is the periphery's to size.
+     - No bench case: with an ideal buffer an array load on ``vab`` changes nothing
+     - In the bench's periphery
+   * - A bright light that was on while the reset opened read as dark. With the reset released
+       700 ns before t0, twice full scale wrote 76 mV at tt and 20 full scales 3 mV.
+     - Wrong figure
+     - The reset is released 30 ns before t0. The over-range pixel is lit from the start of each
+       write, and its nodes must stay at or above ``vref`` + 1.0 V.
+     - Goals on overrange_node and brightest_node (at least 1.5 V)
+     - Yes, on the schematic
+   * - The bench's light fell short of the span, because the full-scale charge left out the
+       devices on the photodiode's node. The 90 % pixel wrote 0.81 V at tt.
+     - Minor
+     - The full-scale charge counts the devices on the node from an AC run.
+     - full_scale_fc in ``dampix predict`` (10 %)
+     - Yes
+
+Both reviewers found these sound: the stage's gain at ss_hot over the output range of the write
+(at least 85.4 dB from 1.0 V to 1.7 V, so no compression), the SF swing at 100 times full scale
+(a drop of 1.41 V inside 1.70 V), the clamp's leak into a pixel at 90 % (0.05 % at most), the
+shared reset line, a pixel on its clamp beside the selected one (2 uV), and the reset feedthrough
+(the photodiode 18 mV above ``avdd`` at most, with its junctions off). They also noted that the
+kit's ``dantenna`` model leaks 0.5 nA at 3.3 V from its soft-breakdown fit, which sets the dark
+level of the bench, and that a real exposure ending at t1 loses the stage's lag of about 70 ns,
+so the note asks for at least 3.6 us.
 
 Runs
 ----

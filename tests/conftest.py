@@ -14,7 +14,7 @@ HAND_SIZING = CASES / "hand_sizing.json"
 SMALL_GRID = {
     "widths": (0.3, 1.0, 4.0, 10.0),
     "lengths_above": (0.6, 1.0, 3.0, 10.0),
-    "vsb": (0.0, 0.5, 1.5),
+    "vsb": (0.0, 0.5, 1.5, 2.5),
     "vds": (0.01, 0.1, 0.3, 0.6, 1.0, 2.0, 3.0),
 }
 

@@ -69,7 +69,7 @@ def test_p1_links_by_hand():
 
 def test_ports_are_unique():
     ports = cell.ports()
-    assert len(ports) == len(set(ports)) == 44
+    assert len(ports) == len(set(ports)) == 62
 
 
 def test_ports_hold_every_node_and_far_terminal():
@@ -79,6 +79,13 @@ def test_ports_hold_every_node_and_far_terminal():
     assert sorted(far) == sorted(cell.far_terminals()) == sorted(port for port in ports if port.endswith("_far"))
     for line in ("phi1", "phi2", "az", "az_b", "avdd", "avss", "vref", "cmp"):
         assert line in ports
+
+
+def test_ports_hold_the_pixel_lines():
+    ports = cell.ports()
+    for line in ("ramp", "vab", "sfb", "cds", "cds_b", "rst_b", "pd1", "pd4", "sel1", "sel4_b"):
+        assert line in ports
+    assert "rst" not in ports  # the reset is a lone PMOS, asserted low
 
 
 # ARRAY

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dampix import cli, predict, runner
+from dampix import cds, cli, gain_stage, predict, render, runner, spec as specification
 
 
 # TOLERANCES, JUST INSIDE AND JUST PAST, IN BOTH DIRECTIONS
@@ -11,6 +11,7 @@ from dampix import cli, predict, runner
     ("trip_v", 0.70, 0.0299, 0.0301),
     ("input_drain_v", 0.35, 0.0299, 0.0301),
     ("source_drain_v", 2.70, 0.0299, 0.0301),
+    ("cds_gain", 1.0, 0.0049, 0.0051),
 ])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_absolute_tolerance(figure, base, inside, outside, sense):
@@ -19,7 +20,8 @@ def test_absolute_tolerance(figure, base, inside, outside, sense):
 
 
 @pytest.mark.parametrize("figure, tolerance", [("ron_ohm", 0.25), ("tau_ns", 0.25), ("sigma_vq_mv", 0.20),
-                                               ("sigma_per_update", 0.03), ("idd_ua", 0.10)])
+                                               ("sigma_per_update", 0.03), ("idd_ua", 0.10), ("sf_gain", 0.02),
+                                               ("sf_swing_v", 0.10), ("full_scale_fc", 0.10), ("step_v", 0.25)])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_relative_tolerance_is_of_the_simulated_value(figure, tolerance, sense):
     simulated = 1000.0
@@ -70,6 +72,85 @@ def test_series_counts_each_sample():
         runner.series(text.replace("-0.25", "-0.2x5"), ["vq_difference_mv"], 2)
 
 
+# FOLLOWER SWEEP
+def _sweep(points):
+    return "".join(f" {gate:.8e}  {out:.8e} \n" for gate, out in points)
+
+
+def test_sweep_slope_by_hand():
+    text = _sweep([(2.0, 1.4), (2.02, 1.417), (2.04, 1.434)])
+    assert predict.sweep_slope(text, 2.0, 2.04) == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 points"),
+    (_sweep([(2.0, 1.4), (2.04, 1.434)]), "2 points"),
+    (_sweep([(2.0, 1.4), (2.02, 1.417), (2.04, 1.434)]).replace("1.417", "1.4x7"), "unparsed"),
+    (_sweep([(2.0, 1.4), (2.02, 1.417), (2.04, float("nan"))]), "not finite"),
+    (_sweep([(2.0, 1.4), (2.02, 1.417), (2.03, 1.4255)]), "not 2 V to 2.04 V"),
+])
+def test_sweep_slope_refuses_a_short_or_garbled_sweep(text, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.sweep_slope(text, 2.0, 2.04)
+
+
+def test_sf_gain_without_its_sweep_fails(tmp_path):
+    sizing = {"pixel": {"follower": {"predicted": {"at": {"gate_v": {"tt": 2.7}}}}}}
+    with pytest.raises(predict.PredictError, match="sf bench"):
+        predict.sf_gain_of(tmp_path, sizing, "tt")
+
+
+def test_sf_deck_needs_the_gate_voltage_of_its_corner(small_sizing):
+    sized = gain_stage.load(small_sizing)
+    del sized["pixel"]["follower"]["predicted"]["at"]["gate_v"]["ss_hot"]
+    with pytest.raises(predict.PredictError, match="pixel.follower.predicted.at.gate_v.ss_hot"):
+        predict.sf_deck(sized, "ss_hot", render.corners()["ss_hot"])
+
+
+def test_sf_deck_does_not_read_the_predicted_gain(small_sizing):
+    # A gain planted in the sizing must show as a miss, so the bench must not depend on it
+    sized = gain_stage.load(small_sizing)
+    deck = predict.sf_deck(sized, "tt", render.corners()["tt"])
+    sized["pixel"]["follower"]["predicted"]["sf_gain"]["tt"] *= 1.05
+    assert predict.sf_deck(sized, "tt", render.corners()["tt"]) == deck
+
+
+def test_sf_bench_sweeps_the_follower(small_sizing, tmp_path):
+    sized = gain_stage.load(small_sizing)
+    runner.run(predict.sf_deck(sized, "tt", render.corners()["tt"]), tmp_path, "sf")
+    simulated = predict.sf_gain_of(tmp_path, sized, "tt")
+    assert 0.75 < simulated < 0.95
+    assert predict.judge("sf_gain", simulated * 1.019, simulated)[1]
+    assert not predict.judge("sf_gain", simulated * 1.021, simulated)[1]
+
+
+# CDS BENCH
+def test_cds_bench_does_not_read_the_predicted_gain(small_sizing):
+    sized = gain_stage.load(small_sizing)
+    spec, tt = specification.load(), render.corners()["tt"]
+    deck = render.cds_bench(spec, sized, tt, ".", own=True)
+    sized["capacitors"]["predicted"]["cds_gain"] += 0.01
+    assert render.cds_bench(spec, sized, tt, ".", own=True) == deck
+    assert render.cell_netlist(sized) == render.cell_netlist(gain_stage.load(small_sizing))
+
+
+def test_cds_gain_without_its_sweep_fails(tmp_path):
+    (tmp_path / "cds.out").write_text("s_dark_1_sf0 = 2.1\n")
+    with pytest.raises(predict.PredictError, match="cds bench"):
+        predict.cds_figures_of(tmp_path, specification.load())
+
+
+@pytest.mark.parametrize("output, message", [
+    ("s_dark_1_sf0 = 2.1\n", "samples missing"),
+    ("s_dark_1_sf0 = 2.1x\n", "unparsed sample"),
+])
+def test_cds_figures_of_a_short_or_garbled_output_fails(tmp_path, output, message):
+    (tmp_path / "cds.out").write_text(output)
+    (tmp_path / render.SWEEP_FILE).write_text(_sweep([(0.0, 0.0), (0.01, 0.0), (0.02, 0.0)]))
+    with pytest.raises(predict.PredictError, match=message):
+        predict.cds_figures_of(tmp_path, specification.load())
+
+
 # TABLE
 def test_rows_need_every_simulation():
     with pytest.raises(predict.PredictError, match="no simulation of trip_v at tt"):
@@ -88,6 +169,21 @@ def test_sizing_without_a_prediction_fails():
         predict.predictions({"gain_stage": {"predicted": {}}}, {"tt": None})
 
 
+def test_pixel_predictions_are_held_at_every_corner(small_sizing):
+    sized = gain_stage.load(small_sizing)
+    corners = render.corners()
+    found = predict.predictions(sized, corners)
+    for name in corners:
+        assert found[("cds_gain", name)] == sized["capacitors"]["predicted"]["cds_gain"]
+        assert found[("sf_gain", name)] == sized["pixel"]["follower"]["predicted"]["sf_gain"][name]
+        assert found[("sf_swing_v", name)] == sized["pixel"]["follower"]["predicted"]["sf_swing_v"][name]
+        assert found[("step_v", name)] == sized["pixel"]["clamp"]["predicted"]["step_v"][name]
+        assert found[("full_scale_fc", name)] == sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    del sized["pixel"]["follower"]["predicted"]["sf_gain"]["ff_cold"]
+    with pytest.raises(predict.PredictError, match="pixel.follower.predicted.sf_gain.ff_cold"):
+        predict.predictions(sized, corners)
+
+
 # ON THE SCHEMATIC
 def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
     # The coarse tables of the tests need not meet the tolerances; the engine's own grid is held
@@ -96,7 +192,7 @@ def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
     out = capsys.readouterr().out
     assert status in (0, 1)
     for figure in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v", "ron_ohm", "tau_ns",
-                   "sigma_per_update", "idd_ua"):
+                   "sigma_per_update", "idd_ua", "cds_gain", "sf_gain"):
         assert out.count(figure) >= 3, figure
     assert out.count("sigma_vq_mv") == 1
     assert ("predict: PASS" in out) == (status == 0)
@@ -128,7 +224,7 @@ def test_predict_fails_without_a_sizing(tmp_path, capsys):
 def test_offset_prediction_of_the_hand_stage_against_its_monte_carlo(small_tables, tmp_path):
     # A second point of the offset model, away from the sized stage: the hand-sized stage of the
     # second review (input W 4 L 4, source W 1 L 2), whose sigma the model puts near 2.4 mV.
-    from dampix import gain_stage, render, sizing, spec as specification
+    from dampix import sizing
     from conftest import HAND_SIZING
 
     hand = gain_stage.load(HAND_SIZING)
@@ -142,3 +238,14 @@ def test_offset_prediction_of_the_hand_stage_against_its_monte_carlo(small_table
     simulated = predict.sigma_from_pairs(series["vq_difference_mv"])
     assert 2.0 < predicted < 3.0
     assert predict.judge("sigma_vq_mv", predicted, simulated)[1]
+
+
+def test_implied_full_scale_by_hand(small_sizing):
+    sized = gain_stage.load(small_sizing)
+    spec = specification.load()
+    full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    # the middle pixel gets half of full scale; writing 0.25 V of a 1 V span means twice the charge
+    found = predict.implied_full_scale(sized, spec, {"levels_v": {cds.MIDDLE_PIXEL: 0.25}})
+    assert found == pytest.approx(2 * full_scale)
+    with pytest.raises(predict.PredictError, match="middle pixel"):
+        predict.implied_full_scale(sized, spec, {"levels_v": {cds.MIDDLE_PIXEL: 0.0}})

@@ -1,11 +1,12 @@
 import json
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from dampix import cell, gain_stage, render, spec as specification
+from dampix import cds, cell, gain_stage, render, spec as specification
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -34,15 +35,40 @@ def test_cell_carries_the_gain_stage_ahead_of_it(netlist):
     assert netlist.index(".subckt dampix_gain") < netlist.index(".subckt dampix_cell")
 
 
+KIT_DEVICES = {"cap_cmim", "dantenna", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
 def test_cell_device_counts(netlist):
     lines = [line.split() for line in cell_body(netlist)[2].splitlines() if line and line[0] in "Xx"]
-    models = [line[-5] if "cap_cmim" not in line else "cap_cmim" for line in lines if line[-1] != "dampix_gain"]
+    models = [next(word for word in line if word in KIT_DEVICES) for line in lines if line[-1] != "dampix_gain"]
     names = [line[0] for line in lines]
     assert sum(name.startswith("XCE") for name in names) == 16
     assert sum(name.startswith(("XH", "XT")) for name in names) == 32
     assert sum(name.startswith("XCP") for name in names) == 4
-    assert models.count("cap_cmim") == 20
-    assert set(models) == {"cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+    assert models.count("cap_cmim") == 21
+    assert models.count("dantenna") == 4
+    assert set(models) == KIT_DEVICES
+
+
+def test_each_pixel_has_reset_clamp_and_select(netlist):
+    body = cell_body(netlist)[2]
+    for k in cell.PIXELS:
+        assert re.search(rf"(?m)^XPD{k} avss pd{k} dantenna w=8\.0u l=8\.0u$", body)
+        assert re.search(rf"(?m)^XRST{k} pd{k} rst_b avdd avdd sg13_hv_pmos ", body)
+        assert re.search(rf"(?m)^XAB{k} avdd vab pd{k} avss sg13_hv_nmos ", body)
+        assert re.search(rf"(?m)^XSELN{k} sfg sel{k} pd{k} avss sg13_hv_nmos ", body)
+        assert re.search(rf"(?m)^XSELP{k} sfg sel{k}_b pd{k} avdd sg13_hv_pmos ", body)
+
+
+def test_c_sits_between_the_stage_input_and_the_two_way_left_plate(netlist, sized):
+    body = cell_body(netlist)[2]
+    drawn = sized["capacitors"]["drawn"]["c"]
+    assert re.search(rf"(?m)^XC in cl cap_cmim w={drawn['w']}u l={drawn['l']}u$", body)
+    ways = dict((name, (gate, far)) for name, gate, far in re.findall(r"(?m)^(XC[SR][NP]) cl (\S+) (\S+) ", body))
+    assert ways == {"XCSN": ("cds", "sfo"), "XCSP": ("cds_b", "sfo"), "XCRN": ("cds_b", "ramp"),
+                    "XCRP": ("cds", "ramp")}
+    assert re.search(r"(?m)^XSF avdd sfg sfo avss sg13_hv_nmos ", body)
+    assert re.search(r"(?m)^XSINK sfo sfb avss avss sg13_hv_nmos ", body)
 
 
 def test_cell_has_no_ideal_element(netlist):
@@ -136,3 +162,90 @@ def test_capacitor_faults_widen_what_they_say(patch, vertical, horizontal, sized
     for name, width in widths.items():
         factor = vertical if name[1] in "ns" else horizontal
         assert float(width) == pytest.approx(round(drawn * factor, 2))
+
+
+# CDS BENCH
+@pytest.fixture(scope="module")
+def cds_deck(sized):
+    return render.cds_bench(specification.load(), sized, render.corners()["tt"], "../cells", own=False)
+
+
+def test_cds_bench_has_one_cell_fed_through_its_own_supply_source(cds_deck):
+    assert len(re.findall(r"(?m)^X\w+ .* dampix_cell$", cds_deck)) == 1
+    assert re.search(r"(?m)^Vidd_dut avdd avdd_dut 0$", cds_deck)
+    assert re.search(r"(?m)^Ccmp_dut cmp_dut 0 50\.0f$", cds_deck)
+
+
+def test_cds_bench_biases_from_mirrors_and_a_replica_clamp(cds_deck, sized):
+    sink, clamp = sized["pixel"]["sink"], sized["pixel"]["clamp"]
+    assert re.search(rf"(?m)^XSFB sfb sfb 0 0 {sink['model']} w={sink['w']}u l={sink['l']}u ", cds_deck)
+    assert re.search(rf"(?m)^XABR vab_replica vab_replica replica_pd 0 {clamp['model']} w={clamp['w']}u "
+                     rf"l={clamp['l']}u ", cds_deck)
+    follower = sized["pixel"]["follower"]
+    for name in ("XRSFT avdd avdd reset_out", "XRSFC avdd replica_pd clamp_out"):
+        assert re.search(rf"(?m)^{name} 0 {follower['model']} w={follower['w']}u l={follower['l']}u ", cds_deck)
+    assert re.search(r"(?m)^Vclamp reset_out clamp_target 1\.1$", cds_deck)  # pixel.clamp_v over the CDS gain
+    assert re.search(r"(?m)^Eclamp replica_pd reset_out clamp_target clamp_out 1000$", cds_deck)
+    assert re.search(r"(?m)^Evab vab 0 vab_replica 0 1$", cds_deck)  # the periphery's buffer
+    full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    replica = float(re.search(r"(?m)^Irep avdd vab_replica (\S+)n$", cds_deck)[1])
+    assert replica == pytest.approx(cds.LEVELS[cds.OVERRANGE_PIXEL] * full_scale, rel=1e-4)
+    assert "Isfb avdd sfb 1.0u" in cds_deck
+
+
+def test_cds_bench_lights_each_photodiode_at_its_level(cds_deck, sized):
+    full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    currents = {}
+    for pixel, text in re.findall(r"(?m)^Ipd(\d) pd\d 0 pwl\((.*)\)$", cds_deck):
+        currents[int(pixel)] = sorted({float(value.rstrip("n")) for value in text.split()[1::2]} - {0.0})
+    for pixel, level in cds.LEVELS.items():
+        expected = [level * full_scale] + ([20 * full_scale] if pixel == cds.OVERRANGE_PIXEL else [])
+        assert currents[pixel] == pytest.approx(expected, rel=1e-4)  # nA over 1 us
+
+
+def test_cds_bench_samples_every_write_and_sweeps_first(cds_deck):
+    samples = re.findall(r"(?m)^meas tran s_(dark|light|bright)_(\d)_(\w+) find v\((\S+)\) at=", cds_deck)
+    assert len(samples) == (2 * 4 + 1) * len(cds.QUANTITIES)
+    nets = {(pixel, quantity): net for _, pixel, quantity, net in samples}
+    assert nets[("1", "node")] == cell.pixel_net(0, 0) and nets[("4", "node")] == cell.pixel_net(1, 1)
+    assert nets[("3", "sf0")] == "xdut.sfo" and nets[("3", "pd1")] == "pd3"
+    assert cds_deck.index("dc vforce") < cds_deck.index("tran ")
+    assert "wrdata follower_sweep.txt v(xdut.sfo)" in cds_deck
+
+
+def test_cds_bench_complements_the_transmission_gate_lines(cds_deck):
+    lines = dict(re.findall(r"(?m)^V(\w+) \w+ 0 (pwl\(.*\))$", cds_deck))
+    for name in ("az", "sel1", "wr3"):
+        assert lines[name].startswith("pwl(0n {vdd}") != lines[f"{name}_b"].startswith("pwl(0n {vdd}")
+
+
+# CDS MEASUREMENT
+CASES = ROOT / "tests" / "cases" / "cds"  # the cds bench at tt as ngspice printed it, and its follower sweep
+
+
+def test_measure_cds_on_a_recorded_run(capsys):
+    from dampix import cli
+
+    assert cli.main(["measure", "cds", str(CASES / "cds_tt.out")]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["gain_error_pct"]) == pytest.approx(-0.113, abs=0.001)
+    assert float(printed["overrange_node_v"]) == pytest.approx(1.586, abs=0.001)
+    assert float(printed["brightest_node_v"]) == pytest.approx(1.610, abs=0.001)
+
+    # pixel 1 by hand from the printed samples
+    text = (CASES / "cds_tt.out").read_text()
+    sample = {key: float(value) for key, value in re.findall(r"(?m)^(s_\w+)\s*=\s*(\S+)$", text)}
+    node_step = sample["s_light_1_node"] - sample["s_dark_1_node"]
+    drop_step = (sample["s_light_1_sf0"] - sample["s_light_1_sf1"]) - (sample["s_dark_1_sf0"] - sample["s_dark_1_sf1"])
+    assert float(printed["gain_error_1_pct"]) == pytest.approx(100 * (node_step / drop_step - 1), abs=1e-4)
+    sf_gain = (sample["s_light_1_sf0"] - sample["s_light_1_sf1"]) / (sample["s_light_1_pd0"] - sample["s_light_1_pd1"])
+    assert float(printed["sf_gain"]) == pytest.approx(sf_gain, rel=1e-5)
+    assert float(printed["dark_mv"]) == pytest.approx(1000 * (sample["s_dark_2_node"] - 0.5), abs=0.01)
+
+
+def test_measure_cds_without_its_sweep_fails(tmp_path, capsys):
+    from dampix import cli
+
+    shutil.copy(CASES / "cds_tt.out", tmp_path / "run.log")
+    assert cli.main(["measure", "cds", str(tmp_path / "run.log")]) == 1
+    assert "measure: FAIL" in capsys.readouterr().out

@@ -228,3 +228,95 @@ def test_source_records_its_candidates(sized):
     candidates = sized["gain_stage"]["devices"]["source"]["predicted"]["candidates_beside_largest_input"]
     chosen = sized["gain_stage"]["devices"]["source"]["w"]
     assert chosen == sizing.narrowest_within([(entry["sigma_vq_mv"], entry["w"]) for entry in candidates], 0.02)
+
+
+# PIXEL AND SOURCE FOLLOWER
+def test_follower_meets_its_gain_and_swing(sized, default_spec):
+    predicted = sized["pixel"]["follower"]["predicted"]
+    least = default_spec["pixel"]["sf_min_gain"]
+    assert min(predicted["sf_gain"].values()) >= least
+    assert min(predicted["sf_gain_reset"].values()) >= least
+    needed = default_spec["pixel"]["overrange_v"] / default_spec["capacitors"]["cds_gain"]
+    assert predicted["sf_swing_v"]["ss_hot"] >= needed == predicted["overrange_over_gain_v"]
+    assert predicted["span_over_gain_v"] == pytest.approx(1.0)
+
+
+def test_follower_gain_out_of_reach_fails(small_tables, default_spec):
+    with pytest.raises(sizing.SizingError, match="pixel.sf_min_gain = 0.99"):
+        sizing.size_pixel(small_tables, changed(default_spec, "pixel", "sf_min_gain", 0.99))
+
+
+def test_follower_is_the_least_gate_area_that_passes(small_tables, default_spec):
+    pixel = sizing.size_pixel(small_tables, default_spec)
+    area = pixel["follower"]["w"] * pixel["follower"]["l"]
+    reached = min(pixel["follower"]["predicted"]["sf_gain"].values())
+    lower = sizing.size_pixel(small_tables, changed(default_spec, "pixel", "sf_min_gain", 0.5))
+    assert lower["follower"]["w"] * lower["follower"]["l"] <= area
+    try:
+        higher = sizing.size_pixel(small_tables, changed(default_spec, "pixel", "sf_min_gain", reached + 0.001))
+    except sizing.SizingError as error:
+        assert "pixel.sf_min_gain" in str(error)
+    else:
+        assert higher["follower"]["w"] * higher["follower"]["l"] > area
+
+
+def test_sink_saturates_below_its_limit(sized):
+    assert max(sized["pixel"]["sink"]["predicted"]["saturation_v"].values()) <= sizing.SINK_SATURATION_V
+
+
+def test_clamp_rise_and_mismatch_fit_the_room_above_the_clamp_level(sized, default_spec):
+    clamp = sized["pixel"]["clamp"]
+    room = default_spec["pixel"]["overrange_v"] - default_spec["pixel"]["clamp_v"]
+    used = max(clamp["predicted"]["rise_v"].values()) + 3 * clamp["predicted"]["sigma_node_mv"] / 1000
+    assert used <= sizing.CLAMP_SHARE * room
+    assert clamp["predicted"]["brightest_na"] == pytest.approx(10 * clamp["predicted"]["replica_na"], rel=1e-3)
+
+
+def test_a_dimmer_brightest_light_takes_a_smaller_clamp(sized, small_tables, default_spec):
+    clamp = sized["pixel"]["clamp"]
+    dimmer = sizing.size_pixel(small_tables, changed(default_spec, "pixel", "brightest", 2.0))
+    assert dimmer["clamp"]["w"] * dimmer["clamp"]["l"] < clamp["w"] * clamp["l"]
+    assert max(dimmer["clamp"]["predicted"]["rise_v"].values()) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_clamp_step_of_a_decade_is_near_one_subthreshold_swing(small_tables):
+    table = small_tables.get("sg13_hv_nmos", "tt")
+    step = sizing.clamp_step(table, 10.0, 0.45, 3.3, 2.0, 10e-9, 100e-9)
+    assert 0.055 < step < 0.09  # kT/q ln 10 is 60 mV at 27 C; the source carries no slope factor
+    assert sizing.clamp_step(table, 10.0, 0.45, 3.3, 2.0, 10e-9, 1e-6) > 2 * step * 0.95
+
+
+def test_brightest_light_out_of_reach_fails(small_tables, default_spec):
+    with pytest.raises(sizing.SizingError, match="pixel.brightest = 1000"):
+        sizing.size_pixel(small_tables, changed(default_spec, "pixel", "brightest", 1000.0))
+
+
+def test_full_scale_charge_by_hand(sized):
+    from dampix import photodiode
+
+    diode = sized["pixel"]["photodiode"]
+    predicted = diode["predicted"]
+    junction = photodiode.charge(diode["w"], diode["l"], 3.3, 3.3 - predicted["full_scale_drop_v"],
+                                 photodiode.kit_constants())
+    expected = junction + predicted["devices_ff"] * predicted["full_scale_drop_v"]
+    assert predicted["full_scale_fc"] == pytest.approx(expected, abs=0.01)
+    # the follower's drop over the photodiode's is its gain
+    assert 1.0 / predicted["full_scale_drop_v"] == pytest.approx(sized["pixel"]["follower"]["predicted"]["sf_gain"]["tt"],
+                                                                 rel=0.03)
+    assert predicted["clamp_drop_v"] > predicted["full_scale_drop_v"]
+
+
+def test_pixel_parts_are_drawable(sized):
+    pixel = sized["pixel"]
+    parts = [pixel[role] for role in ("reset", "clamp", "follower", "sink")]
+    parts += list(pixel["select"].values()) + list(pixel["left"].values())
+    for part in parts:
+        assert part["model"] in ("sg13_hv_nmos", "sg13_hv_pmos")
+        for key in ("w", "l"):
+            assert 0.3 <= part[key] <= sizing.FINGER_MAX
+            assert abs(part[key] * 100 - round(part[key] * 100)) < 1e-6
+
+
+def test_summary_prints_the_swing_at_ss_hot_against_the_span(sized):
+    lines = "\n".join(sizing.summary(sized))
+    assert re.search(r"follower swing at ss_hot: \d\.\d{3} V against span / CDS gain 1\.000 V", lines)

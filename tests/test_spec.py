@@ -93,3 +93,25 @@ def test_netlist_command_fails_on_bad_specification(tmp_path, capsys, hand_build
     bad = write(tmp_path, GOOD.replace("load_ff = 50.0", "load_ff = -50.0"))
     assert cli.main(["netlist", "--build", str(hand_build), "--spec", str(bad)]) == 1
     assert "gain_stage.load_ff" in capsys.readouterr().out
+
+
+# PIXEL
+def test_clamp_level_lies_between_the_span_and_the_over_range_level(tmp_path):
+    for good in ("clamp_v = 1.01 ", "clamp_v = 1.19 "):
+        assert spec.load(write(tmp_path, GOOD.replace("clamp_v = 1.1 ", good)))
+    for bad in ("clamp_v = 1.0 ", "clamp_v = 1.2 "):
+        with pytest.raises(spec.SpecError, match="pixel.clamp_v"):
+            spec.load(write(tmp_path, GOOD.replace("clamp_v = 1.1 ", bad)))
+
+
+def test_follower_gain_must_stay_below_one(tmp_path):
+    assert spec.load(write(tmp_path, GOOD.replace("sf_min_gain = 0.75", "sf_min_gain = 0.99")))
+    with pytest.raises(spec.SpecError, match="pixel.sf_min_gain must be below 1"):
+        spec.load(write(tmp_path, GOOD.replace("sf_min_gain = 0.75", "sf_min_gain = 1.0")))
+
+
+def test_photodiode_side_just_past_its_bounds(tmp_path):
+    assert spec.load(write(tmp_path, GOOD.replace("photodiode_um = 8.0", "photodiode_um = 0.78")))
+    for bad in ("0.77", "20.01"):
+        with pytest.raises(spec.SpecError, match="pixel.photodiode_um"):
+            spec.load(write(tmp_path, GOOD.replace("photodiode_um = 8.0", f"photodiode_um = {bad}")))

@@ -2,6 +2,7 @@
 {% if own %}
 .lib cornerMOShv.lib mos_{{ corner.process }}
 .lib cornerCAP.lib cap_{{ corner.cap }}
+.lib cornerDIO.lib dio_{{ corner.process }}
 .param vdd={{ corner.vdd }}
 .temp {{ corner.temp }}
 {% endif %}
@@ -41,4 +42,32 @@ Evpl vpl 0 replica 0 1
 X{{ name }} {{ nets | join(' ') }} dampix_cell
 Ccmp_{{ name }} cmp_{{ name }} 0 {{ load_ff }}f
 {% endfor %}
+{% endmacro %}
+
+{% macro pixel_periphery(sink, clamp, follower, sf_bias_ua, replica_na, clamp_drop_v, copies) %}
+* FOLLOWER SINK
+Isfb avdd sfb {{ sf_bias_ua }}u
+XSFB sfb sfb 0 0 {{ sink.model }} w={{ sink.w }}u l={{ sink.l }}u ng=1 m=1
+
+* CLAMP LINE
+* A replica clamp carries the over-range photocurrent. An ideal amplifier holds its source where
+* a replica follower sits {{ clamp_drop_v }} V below one with its gate on the supply, so that the
+* clamp level follows the follower's gain at every corner. The amplifier's output is referred to
+* the upper follower's output, which keeps the operating point off a false solution with the
+* replica's gate far above the supply. Each replica follower is {{ copies }} copies of the cell's
+* follower and sink at the cell's current density, because their offset enters every clamp level.
+Isfr avdd sfr {{ (sf_bias_ua * copies) | round(6) }}u
+XSFBR sfr sfr 0 0 {{ sink.model }} w={{ sink.w }}u l={{ sink.l }}u ng=1 m={{ copies }}
+XRSFT avdd avdd reset_out 0 {{ follower.model }} w={{ follower.w }}u l={{ follower.l }}u ng=1 m={{ copies }}
+XRSKT reset_out sfr 0 0 {{ sink.model }} w={{ sink.w }}u l={{ sink.l }}u ng=1 m={{ copies }}
+XRSFC avdd replica_pd clamp_out 0 {{ follower.model }} w={{ follower.w }}u l={{ follower.l }}u ng=1 m={{ copies }}
+XRSKC clamp_out sfr 0 0 {{ sink.model }} w={{ sink.w }}u l={{ sink.l }}u ng=1 m={{ copies }}
+Vclamp reset_out clamp_target {{ clamp_drop_v }}
+Eclamp replica_pd reset_out clamp_target clamp_out 1000
+Irep avdd vab_replica {{ replica_na }}n
+XABR vab_replica vab_replica replica_pd 0 {{ clamp.model }} w={{ clamp.w }}u l={{ clamp.l }}u ng=1 m=1
+
+* The periphery buffers the replica's gate onto the clamp line, because the gates of an array's
+* clamps couple a falling scene onto it and the replica's own current cannot restore it.
+Evab vab 0 vab_replica 0 1
 {% endmacro %}

@@ -10,8 +10,9 @@ node.
 
 The schematic is rendered by `dampix netlist` from `dampix/templates/cells/dampix_cell.spice.j2`
 and the sizing into `build/cells/dampix_cell.spice`, which carries the subcircuit of `dampix_gain`
-ahead of the cell so that the file stands alone. The pixel, the source follower, the CDS capacitor
-C and the ramp input are not part of it yet.
+ahead of the cell so that the file stands alone. The pixels, the source follower and the CDS
+capacitor C are in the same schematic and have a note of their own ("Pixel, source follower and
+CDS write"), which lists the ports that they add.
 
 ## Circuit
 
@@ -119,7 +120,8 @@ about 87 time constants in a phase at ss_hot.
 Both benches run 2x2 cells (4x4 pixels) with mirror edges, the bias lines from kit-transistor
 mirrors on `avdd`, each cell's `avdd` pin through its own 0 V source, 50 fF on each `cmp`, and
 `vpl` from four copies of the stage auto-zeroed on the cells' bias lines and buffered by an ideal
-source. Each cell's stage stays in auto-zero. The maximum time step is 2 ns, and the pwl edges are
+source. Each cell's stage stays in auto-zero, its photodiodes stay in reset, its source follower
+is off (`sfb` at 0 V) and C's left plate sits on a ramp line at 0 V. The maximum time step is 2 ns, and the pwl edges are
 time points of their own. The step was chosen from runs of the diffusion bench at tt on this
 machine: maximum steps of 0.1 ns, 0.2 ns, 0.5 ns, 1 ns and 2 ns, and 2 ns or 0.2 ns with reltol
 1e-4 or Gear integration, read node_error_pct between 0.22 % and 0.27 % and moved the sampled

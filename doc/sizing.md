@@ -22,14 +22,14 @@ corners of the locked specification (tt at 27 C, ss at 85 C, ff at -40 C), with 
 | --- | --- |
 | finger width W | 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.5, 4, 10 um |
 | length L | the least (0.45 um NMOS, 0.40 um PMOS), then 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10 um |
-| source-bulk voltage | 0, 0.25, 0.5, 0.75, 1.0, 1.5 V |
+| source-bulk voltage | 0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5 V (the source follower's output sits near 2 V at reset) |
 | drain-source voltage | 0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2, 2.5, 3 V |
 | gate-source voltage | 0 to the corner's supply in 50 mV steps |
 
 A PMOS is swept with negated voltages, so every table holds magnitudes. One deck holds every
 width and length of one device at one corner and one source-bulk voltage, all on shared gate,
 drain and bulk nodes; it loops over the drain voltages and sweeps the gate in a `dc` analysis.
-The 36 decks run in a pool as wide as the cores, each in its own folder with one thread, and
+The 48 decks run in a pool as wide as the cores, each in its own folder with one thread, and
 spicelib reads their raw files. Each point keeps the drain current, g_m, g_ds, g_mb, the gate
 capacitance and the threshold of the PSP model. Cgg is the model's intrinsic `cgg` plus both
 overlaps; the gate-bulk overlap is not among the model's outputs and is left out (3.56 fF from
@@ -225,6 +225,42 @@ CI run of the commit "Exchange network of dampix_cell with its kernel and diffus
 | sigma_vq_mv | tt | 0.7996 | 0.834 | -4.1 % | 20 % |
 | idd_ua | every corner | 1.0 | 0.997 | +0.3 % | 10 % |
 
+The pixel's predictions were added with the pixel and the cds bench. From `dampix predict` on this
+machine, on the sizing of the commit "Pixel, source follower and CDS write, with the cds and noise
+benches":
+
+| Figure | Corner | Predicted | Simulated | Difference | Tolerance |
+| --- | --- | ---: | ---: | ---: | ---: |
+| cds_gain | tt | 0.9998 | 0.9992 | +0.0006 | 0.005 |
+| cds_gain | ss_hot | 0.9998 | 0.9999 | -0.0002 | 0.005 |
+| cds_gain | ff_cold | 0.9998 | 0.9984 | +0.0014 | 0.005 |
+| sf_gain | tt | 0.8492 | 0.8494 | -0.02 % | 2 % |
+| sf_gain | ss_hot | 0.8362 | 0.8366 | -0.05 % | 2 % |
+| sf_gain | ff_cold | 0.8604 | 0.8603 | +0.01 % | 2 % |
+| sf_swing_v | tt | 1.985 | 2.035 | -2.4 % | 10 % |
+| sf_swing_v | ss_hot | 1.648 | 1.702 | -3.2 % | 10 % |
+| sf_swing_v | ff_cold | 2.332 | 2.375 | -1.8 % | 10 % |
+| full_scale_fc | tt | 55.06 | 53.26 | +3.4 % | 10 % |
+| full_scale_fc | ss_hot | 55.06 | 54.50 | +1.0 % | 10 % |
+| full_scale_fc | ff_cold | 55.06 | 51.11 | +7.7 % | 10 % |
+| step_v | tt | 0.0659 | 0.0658 | +0.2 % | 25 % |
+| step_v | ss_hot | 0.0780 | 0.0773 | +0.9 % | 25 % |
+| step_v | ff_cold | 0.0531 | 0.0527 | +0.8 % | 25 % |
+
+- The CDS gain is C / C_F as drawn, held against the mean slope of the three in-span pixels of
+  the cds bench.
+- The follower's gain is read from the tables at the middle of the span and held against a .dc
+  sweep of the follower and its sink alone, 20 mV either side.
+- Its swing is the output at reset less 2 I / gm of the sink in the engine, and the output down
+  to where the incremental gain falls to 80 % in the cds bench's sweep, so the two are held to
+  10 % only.
+- The full-scale charge is computed at tt only. The bench shows it as the charge that its 50 %
+  pixel would need to write half the span, so the corners' own junction and device capacitance
+  spread it by up to 7.7 % (ff_cold).
+- step_v is how far the clamp lets a photodiode fall from the replica's current (twice full
+  scale) to the brightest one (20 full scales), from the tables with the body effect of the
+  falling source. The bench reads it as photodiode 2 at t1 in its two lit writes.
+
 The switch's on-resistance is read at 10 mV across it, a point that lies on the tables' grid in
 every axis, so the table and the `.op` agree to rounding; the check still catches a swapped width
 and length or a wrong body voltage. The time constant is read from a 20 mV step through the
@@ -265,7 +301,11 @@ The specification's keys are all required, and an unknown or misspelled key, a v
   near 1);
 - `gain_stage.min_gain_db` that no cascode length reaches at every corner, with the best gain;
 - `gain_stage.trip_v` that no aspect of the input reaches;
-- `diffusion.settle_residual` that no exchange switch settles within a phase.
+- `diffusion.settle_residual` that no exchange switch settles within a phase;
+- `pixel.sf_min_gain` that no follower of the tables reaches at every corner with the over-range
+  swing at ss_hot, with the widest swing found;
+- `pixel.brightest` so bright that no clamp of the tables holds the node's rise and its
+  mismatch within 80 % of the room above `pixel.clamp_v`, with the least rise found.
 
 ## Run times
 
@@ -273,10 +313,10 @@ Measured on this machine (8 cores) unless said otherwise.
 
 | Step | Time |
 | --- | --- |
-| `make tables`, 8 workers | 56.6 s (203 s of processor time) |
+| `make tables`, 8 workers | 66.9 s with source-bulk voltages up to 2.5 V (56.6 s up to 1.5 V) |
 | `dampix tables --workers 2` | 102 s |
 | `make size` | about 1.5 s |
-| `make predict`, 25 predictions with the kernel bench | about 5 s |
+| `make predict`, 40 predictions with the kernel and cds benches | about 25 s |
 | `.ci/run` on a clean clone, whole, 2 cores | 465 s (install 26 s, tests 43 s, build with tables 90 s, predict 7 s, signoff 299 s) |
 
 The CI figures are from a clean clone of the commit "Exchange network of dampix_cell with its

@@ -1,0 +1,229 @@
+# Pixel, source follower and CDS write
+
+Each of the four pixels of `dampix_cell` has a photodiode, a PMOS hard reset to `avdd`, an
+anti-blooming clamp and a transmission-gate select onto the one source follower (SF) of the cell.
+The SF drives the left plate of the CDS capacitor C through a two-way transmission gate, whose
+other way is the ramp. The right plate of C is the stage input. A pixel is written by CDS onto
+its own C_F (C_P and its four C_E), with the node and plate switches of the exchange network, so
+that the node ends at `vref` + (C / C_F) times the SF drop between t0 and t1.
+
+The schematic is rendered by `dampix netlist` from `dampix/templates/cells/dampix_cell.spice.j2`
+and the sizing into `build/cells/dampix_cell.spice`.
+
+## Circuit
+
+| Device | Per | Model and size | Between |
+| --- | --- | --- | --- |
+| photodiode | pixel | `dantenna` 8 um by 8 um | `avss` (anode), `pdK` (cathode) |
+| reset | pixel | `sg13_hv_pmos` W 0.3 um L 0.4 um, gate `rst_b` | `pdK`, `avdd` |
+| clamp | pixel | `sg13_hv_nmos` W 10 um L 0.45 um, gate `vab` | `avdd`, `pdK` |
+| select | pixel | transmission gate of W 0.3 um halves, gates `selK` and `selK_b` | `pdK`, SF gate |
+| source follower | cell | `sg13_hv_nmos` W 0.3 um L 0.6 um | `avdd`, SF output |
+| sink | cell | `sg13_hv_nmos` W 2.5 um L 2 um, gate `sfb` | SF output, `avss` |
+| left-plate switch | cell | two transmission gates of W 0.3 um halves, gates `cds` and `cds_b` | C's left plate, SF output or `ramp` |
+| C | cell | `cap_cmim`, drawn like C_F | stage input (top plate), left plate |
+
+The reset is a lone PMOS, because its source is the supply, so its line `rst_b` is asserted low.
+The select and the left-plate switch carry voltages near 2 V and above, so they are transmission
+gates. The clamp is an HV NMOS whose bulk is `avss`, so its threshold at the clamp level carries
+the body effect of about 2 V, which its replica in the periphery shares.
+
+## Ports added to the cell
+
+| Port | Kind | Function |
+| --- | --- | --- |
+| pd1 to pd4 | analog | photodiode cathodes, where a bench attaches the photocurrent |
+| ramp | analog | global ramp, on C's left plate outside the write |
+| vab | bias | gate line of the clamps |
+| sfb | bias | gate of the SF sink; the periphery holds it at 0 V outside acquisition |
+| cds, cds_b | control | C's left plate on the SF output (asserted) or on `ramp` |
+| rst_b | control | photodiode reset, asserted low; one line for the four photodiodes |
+| sel1 to sel4, sel1_b to sel4_b | control | photodiode select |
+
+## Sizing
+
+`dampix size` sizes the pixel from the gm/ID tables, which reach a source-bulk voltage of 2.5 V,
+because the SF output sits near 2 V at reset.
+
+- The sink is the narrowest device of 2 um length whose 2 I / gm stays at or below 0.2 V at every
+  corner, at the specification's SF current. The bench's `sfb` mirror diode copies it.
+- The SF is the device of least gate area, because its gate loads the photodiode, whose gain
+  gm / (gm + gmb + gds + gds,sink) reaches `pixel.sf_min_gain` at every corner, both at the reset
+  level and in the middle of the span, and whose swing at ss_hot (output at reset less 2 I / gm of
+  the sink) holds the over-range level `pixel.overrange_v` divided by the CDS gain.
+- The clamp is the device of least gate area whose node at the brightest photocurrent stays
+  within 80 % of the room between `pixel.clamp_v` and `pixel.overrange_v`, at every corner. The
+  replica holds the node at `pixel.clamp_v` when the clamp carries twice full scale, so a
+  brighter pixel falls further by the clamp's gate-source step between the two currents (with
+  the body effect of the falling source), seen at the node through the SF and the CDS gain, and
+  by 3 sigma of the clamp's threshold offset against its replica. The brightest photocurrent is
+  `pixel.brightest` full scales over the shortest exposure `pixel.exposure_us`. The last 20 % of
+  the room is left to the offsets of the periphery's replica.
+- Reset, select and the left-plate switch are of least size.
+- The photodiode's full-scale charge is its depletion charge, read from the kit's `darea` and
+  `dperim` models, and the charge of the devices on its node (reset, clamp, select, and through
+  the select the SF gate and the other selects), from an AC run at the middle of the drop. The
+  drop is the one that moves the SF output by the span over the CDS gain at tt. The clamp is one
+  of those devices and depends on the full-scale photocurrent, so the two are found together in
+  two or three passes. The devices put 9.2 fF on the node, beside 36 fF of junction at reset.
+
+`dampix size` prints the follower's swing at ss_hot against the span over the CDS gain:
+
+```
+follower swing at ss_hot: 1.648 V against span / CDS gain 1.000 V (over-range 1.200 V)
+```
+
+## CDS write
+
+The write of pixel K, as the cds bench drives it, in ns from its start:
+
+| Time | Event |
+| --- | --- |
+| 0 | `selK` asserted, photodiodes in reset, stage auto-zeroed, node on `vref`, C on the SF output |
+| 5, 10 | plate leaves `vpl`, then goes to the stage input |
+| 870 | reset released |
+| 900 | auto-zero opens (t0) |
+| 910, 915 | node leaves `vref`, then goes to the stage output |
+| 1000 | light on for the exposure (1 us) |
+| 2400 | node floats (t1) |
+| 2405, 2410 | plate leaves the stage input, then returns to `vpl` |
+| 2430 | select released, auto-zero closed |
+
+Two margins set this timing.
+
+- Auto-zero must settle before t0. At the start of a write the SF output jumps from the previous
+  pixel's level back to the reset level, and auto-zero closes onto the previous output, and both
+  kicks decay with about 90 ns at ss_hot. With t0 400 ns after the start, a dim pixel written
+  after a bright one read -7.7 % at ss_hot, and with 900 ns the memory is 0.04 mV at most.
+- The reset must be released just before t0. A bright photodiode falls from its reset level as
+  soon as the reset opens, and what it falls before t0 is lost from its signal. With the reset
+  released at 200 ns, a photodiode at twice full scale wrote only 76 mV at tt and one at 20 full
+  scales wrote 3 mV. Released 30 ns before t0, the pixel at 20 full scales writes more than
+  white at every corner.
+
+The light in the bench stops 400 ns before t1, so the stage has followed the SF when the node is
+sampled. A real exposure lasts until t1, and the stage then lags the falling SF output by 64 ns
+to 72 ns, which takes that lag over the exposure off the signal (-4.6 % at tt for a 1.4 us
+exposure). An exposure of 3.6 us or longer keeps this within 2 %, and one of 1 ms makes it
+negligible. The figures of this section are from the runs of the review of this write (see
+"Pixel and CDS write" in the design review).
+
+## Clamp line
+
+The periphery sets `vab` from a replica clamp, a diode-connected copy of the clamp that carries
+the over-range photocurrent (twice full scale). An amplifier holds the replica's source where a
+replica SF sits `pixel.clamp_v` over the CDS gain below a replica SF with its gate on the supply,
+so that the clamp level follows the SF gain at every corner. A photodiode that would fall further
+is held where its clamp carries the photocurrent, so the node ends near `vref` + `pixel.clamp_v`,
+and a brighter pixel rises by the clamp's subthreshold step, seen at the node, for each decade of
+current.
+
+- The offset of the two replica SFs enters every clamp level of the array, so the periphery draws
+  each as 16 copies of the cell's SF and sink at the cell's current density, which divides their
+  threshold mismatch by 4. With single copies the brightest node spread by 18 mV (sigma) over 40
+  mismatch samples at tt and reached 1.697 V in one of them (`signoff sim` of the cds bench on
+  the schematic, before the change).
+- The periphery buffers the replica's gate onto `vab`. When a bright scene falls on an array, the
+  gates of its clamps couple the falling photodiodes onto the line, and the replica's current
+  (about 0.1 uA) cannot restore it before t1. Without a buffer the node of an over-range pixel
+  among 256 lit pixels reached 2.0 V in the review of this write, with clamps of W 4 um. The
+  bench's buffer is ideal, so the drive that a real buffer needs (the coupled current of the
+  clamps it serves) is the periphery's to size.
+
+## cds bench
+
+One cell, its bias lines from kit-transistor mirrors on the cell's `avdd`, `vpl` from four
+auto-zeroed copies of the stage, `vab` from the replica clamp, and 50 fF on `cmp`. Every pixel is
+written once in the dark and once under light, the four in turn, and the over-range pixel once
+more at the brightest light. The light falls on all four photodiodes in every lit write, at 50 %,
+twice full scale, 10 % and 90 % (pixels 1 to 4). The over-range photodiode 2 is lit from the
+start of each write through t1, as a bright scene would be, so it leaves reset already lit and
+sits on its clamp when it is written. The dim pixel 3 is written right after it, so that a write
+that remembers the previous one shows. Before the transient the SF is swept through photodiode
+1, which a resistor of 1 ohm forces (10^15 ohm in the transient). The maximum time step is 2 ns.
+At tt a 1 ns step moved no gain error by more than 0.002 points.
+
+| Figure | Definition |
+| --- | --- |
+| gain_error_pct | for the pixels in the span (1, 3 and 4), the step of the node between the dark and the lit write over the step of the SF drop (t0 to t1) between them, divided by the specified CDS gain, less 1, times 100; the value of largest magnitude, with its sign |
+| sf_gain | SF drop over photodiode drop in the lit write of pixel 1 (50 %) |
+| sf_swing_v | SF output with its gate on the supply, less the lowest output from which its incremental gain stays at 80 % or more of its gain there (the sweep) |
+| dark_mv | node after a dark write less `vref`, the largest of the four pixels, with its sign |
+| dark_rate_mv_per_us | the largest SF drop of a dark write, times the CDS gain, over t1 - t0 |
+| overrange_node_v | node after the lit write of pixel 2 (twice full scale) |
+| brightest_node_v | node after the last write of pixel 2 (`pixel.brightest` full scales) |
+| clamp_step_v | photodiode 2 at t1 in its lit write less the same at the brightest light |
+
+Each pixel's gain is taken against its own dark write, so that its dark current and the
+injection of its switches cancel. `dampix measure cds` reads these from what ngspice printed and
+from the sweep file that the deck writes beside it. The configuration holds overrange_node_v and
+brightest_node_v between `vref` + 1.0 V and `vref` + 1.2 V (1.5 V to 1.7 V) at every corner, as
+two stretch rows of its own with a goal on each. The upper bound keeps a saturated pixel inside
+the read's range, and the lower one keeps a bright pixel from reading darker than white.
+
+The kit's `dantenna` model draws about 0.5 nA at 3.3 V on 64 um2 from its soft-breakdown fit
+(8 pA/um2), which discharges a dark photodiode by 8 mV/us to 20 mV/us. That sets dark_mv in the
+bench's 1.5 us from t0 to t1. Against each pixel's own dark write it moves the gain error by less
+than 0.2 points. Over a real exposure this leak would discharge a dark photodiode to its clamp in
+about 0.1 ms, which says more about the model, fitted to antenna diodes, than about a photodiode.
+
+## noise bench
+
+The write is taken as two frozen samples, each a `.noise` of a weighted sum of voltages in its
+own switch state. When auto-zero opens at t0, the charge of the stage input freezes (C, C_F, the
+input device and the plate on the input). When the node switch opens at t1, the charge of the
+node group freezes (the node, C_P and the four C_E). The two are added as uncorrelated and divided
+by the CDS gain, which the bench measures by AC in the write state, to give input_noise_uv.
+
+- Noise is integrated from 1 / (pi^2 (t1 - t0)), 67.5 kHz, to 1 GHz. At this lower limit a
+  random-walk spectrum, such as the dark-current shot noise of the floating photodiode, gives
+  the variance of its CDS difference exactly, and 1/f noise comes within 1 %. The upper limit
+  lies 350 times above the unity gain of the write loop.
+- The floating nets get their DC through 1 GH chokes, which are shorts at DC and open from 1 kHz
+  up. A 10^15 ohm resistor loses to gmin against the photodiode's leak.
+- The t1 sample is taken with the node at 0.5 V, 1.0 V and 1.5 V, and the largest counts.
+- ktc_ratio holds a transient against `.noise` for the node switch with C_P and the four C_E. The
+  transient drives a noiseless R_on and C, both read from an AC run of that network, with a held
+  Gaussian source of density 4 k T R_on from `trrandom`, sampled 4000 times 6 time constants
+  apart, so its rms has a spread of 1.1 %. `trnoise` draws from a pool that ngspice fills from
+  its process id, which no seed reaches. `dampix measure noise` fails when ktc_ratio is more than
+  5 % from 1, or when the `.noise` of the sampling capacitors is more than 3 % from the hand
+  value sqrt(kT/C).
+- Each switch state prints its operating point, and the measurement fails when the stage output
+  is more than 50 mV from the state it holds, the input leaves 0.15 V to 1.2 V, or auto-zero
+  moves the input by more than 5 mV.
+
+The deck connects its weighted sums to nets inside the cell (`in`, `cl`, `plate1` and the exchange
+plates of pixel 1). The extracted cell must keep these names, or the measurement fails.
+
+## Results
+
+From `signoff run signoff/dampix_cell.toml` on this machine, on the schematic (the cell has no
+layout yet), at the commit "Pixel, source follower and CDS write, with the cds and noise
+benches":
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | ---: | ---: | ---: |
+| gain_error_pct (limit within 2 %) | -0.115 | -0.031 | -0.176 |
+| sf_gain | 0.848 | 0.836 | 0.859 |
+| sf_swing_v | 2.035 | 1.702 | 2.375 |
+| dark_mv | 4.4 | 21.6 | -5.1 |
+| dark_rate_mv_per_us | 7.8 | 19.3 | 1.2 |
+| overrange_node_v (goal 1.5 V to 1.7 V) | 1.586 | 1.586 | 1.586 |
+| brightest_node_v (goal 1.5 V to 1.7 V) | 1.610 | 1.617 | 1.599 |
+| input_noise_uv (stretch, at most 500 uV) | 439.3 | 499.8 | 383.2 |
+| noise at t0 and t1, uV at the node | 345.9, 270.3 | 385.6, 318.2 | 308.8, 225.9 |
+| ktc_ratio | 1.001 | 0.994 | 1.003 |
+| kT/C by .noise and by hand, uV | 132.9, 131.8 | 138.9, 137.4 | 123.1, 122.3 |
+
+Over the 40 mismatch samples at tt, gain_error_pct has a mean of -0.152 % and a sigma of 0.137 %
+(-0.328 % to +0.197 %), so mean plus and minus 3 sigma lies from -0.563 % to +0.258 %. The figure
+takes the pixel of largest error with its sign, so it flips between pixels from sample to sample,
+which widens its sigma beyond that of any one pixel.
+
+The SF swing at ss_hot, 1.70 V, holds the span over the CDS gain (1.0 V) and the over-range level
+(1.2 V). The over-range node sits at 1.586 V at every corner, 86 mV above `vref` + 1.0 V, because
+the replica holds the clamp level on the SF drop. The noise is just within the stretch row at
+ss_hot, where the largest term is the shot noise of the photodiode's leak in the kit's model
+(1.4 nA at 85 C). The auto-zero sample is the larger of the two, about twice its input noise,
+because the input's charge reaches the node through (C + C_in) / C_F of about 2.
