@@ -59,7 +59,7 @@ def schedule(exposure_ns, brightest):
     if not brightest >= LEVELS[OVERRANGE_PIXEL]:
         raise CdsError(f"the brightest light of {brightest:g} full scales lies below the over-range pixel's "
                        f"{LEVELS[OVERRANGE_PIXEL]:g}")
-    if not 2 * 1.0 <= exposure_ns <= T1 - SETTLE_NS - LIGHT_ON:
+    if not 2 * EDGE_NS <= exposure_ns <= T1 - SETTLE_NS - LIGHT_ON:
         raise CdsError(f"an exposure of {exposure_ns:g} ns does not fit between {LIGHT_ON:g} ns and "
                        f"{T1 - SETTLE_NS:g} ns of a write")
     lines = {"az": []}

@@ -29,6 +29,9 @@ HELD = {
     "sf_gain": "slope of a .dc sweep of the follower's gate around the middle of the span (dampix predict, 2 %)",
     "cds_gain": "slope of the node against the follower's drop in the cds bench (dampix predict, 0.5 % absolute)",
     "step_v": "the over-range photodiode at t1 less the brightest one, in the cds bench (dampix predict, 25 %)",
+    "sf_swing_v": "output at reset less the lowest output with 80 % of the gain, in the cds bench's sweep "
+                  "(dampix predict, 10 %)",
+    "full_scale_fc": "the charge that the cds bench's 50 % pixel shows for a full span (dampix predict, 10 %)",
 }
 SINK_LENGTH = 2.0  # um
 SINK_SATURATION_V = 0.2  # 2 I / gm of the sink at every corner
@@ -540,7 +543,7 @@ def size_follower(tables, corners, spec, sink, current):
                        "current_ua": current * 1e6, "drain": "supply of the corner"},
                 "why": "least gate area with pixel.sf_min_gain at every corner and the over-range swing at ss_hot",
             }
-            part["held_against"] = {"sf_gain": HELD["sf_gain"]}
+            part["held_against"] = {"sf_gain": HELD["sf_gain"], "sf_swing_v": HELD["sf_swing_v"]}
             return part, found
         if best is None or swing > best[0]:
             best = (swing, min(gains), w, l)
@@ -679,7 +682,7 @@ def size_pixel(tables, spec, runs=None):
         "at": {"corner": "tt", "reset_v": vdd, "devices_at_v": round(vdd - drops["full_scale"] / 2, 4)},
         "why": "pixel.photodiode_um; the charges count the junction and the devices on its node (AC run at the "
                "middle of the drop)",
-    }}
+    }, "held_against": {"full_scale_fc": HELD["full_scale_fc"]}}
     return pixel
 
 

@@ -97,10 +97,15 @@ def test_the_over_range_pixel_is_lit_from_reset_through_t1_and_the_others_only_a
                 assert start + cds.T0 < rise and fall == start + cds.LIGHT_ON + EXPOSURE_NS
 
 
-@pytest.mark.parametrize("exposure", [1.0, cds.T1 - cds.SETTLE_NS - cds.LIGHT_ON + 1])
+@pytest.mark.parametrize("exposure", [2 * cds.EDGE_NS - 0.01, cds.T1 - cds.SETTLE_NS - cds.LIGHT_ON + 0.01])
 def test_exposure_that_does_not_fit_fails(exposure):
     with pytest.raises(cds.CdsError, match="does not fit"):
         cds.schedule(exposure, BRIGHTEST)
+
+
+@pytest.mark.parametrize("exposure", [2 * cds.EDGE_NS, cds.T1 - cds.SETTLE_NS - cds.LIGHT_ON])
+def test_exposure_at_either_end_fits(exposure):
+    assert cds.schedule(exposure, BRIGHTEST)["end"] == 9 * cds.WRITE_NS
 
 
 def test_brightest_below_the_over_range_pixel_fails():
