@@ -220,34 +220,17 @@ def test_swing_needs_the_supply_inside_the_sweep():
         cds.swing(cds.read_sweep(sweep(supply=3.0)), 3.5)
 
 
-def test_missing_sample_fails():
-    text = "\n".join(line for line in printed().splitlines() if not line.startswith("s_bright_2_node"))
-    with pytest.raises(cds.CdsError, match="s_bright_2_node"):
-        cds.figures(text, sweep(), 1.0, VREF)
-
-
-def test_garbled_sample_fails():
-    text = printed().replace("s_dark_2_sf1 = ", "s_dark_2_sf1 = x")
-    with pytest.raises(cds.CdsError, match="unparsed"):
-        cds.figures(text, sweep(), 1.0, VREF)
-
-
-def test_sample_printed_twice_fails():
-    text = printed() + "s_dark_1_node = 0.5\n"
-    with pytest.raises(cds.CdsError, match="twice"):
-        cds.figures(text, sweep(), 1.0, VREF)
-
-
-def test_absent_supply_fails():
-    text = printed().replace("supply_v = 3.3", "")
-    with pytest.raises(cds.CdsError, match="supply_v printed 0 times"):
-        cds.figures(text, sweep(), 1.0, VREF)
-
-
-def test_garbled_supply_fails():
-    text = printed().replace("supply_v = 3.3", "supply_v = ")
-    with pytest.raises(cds.CdsError, match="supply_v"):
-        cds.figures(text, sweep(), 1.0, VREF)
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("s_bright_2_node")),
+     "s_bright_2_node"),
+    (lambda text: text.replace("s_dark_2_sf1 = ", "s_dark_2_sf1 = x"), "unparsed"),
+    (lambda text: text + "s_dark_1_node = 0.5\n", "twice"),
+    (lambda text: text.replace("supply_v = 3.3", ""), "supply_v printed 0 times"),
+    (lambda text: text.replace("supply_v = 3.3", "supply_v = "), "supply_v"),
+], ids=["missing sample", "garbled sample", "sample twice", "absent supply", "garbled supply"])
+def test_garbled_output_fails(change, message):
+    with pytest.raises(cds.CdsError, match=message):
+        cds.figures(change(printed()), sweep(), 1.0, VREF)
 
 
 def test_a_pixel_that_saw_no_light_fails():

@@ -52,9 +52,9 @@ less on either side, at a nearly constant threshold:
 These are single-device `.op` runs at L 1.2 um, V_GS 0.7 V, V_DS 0.6 V and V_SB 0.5 V, at tt.
 Short lengths lie close in the grid because the threshold bends there.
 
-Build time, from the index that `dampix tables` writes: 56.6 s with 8 workers on this machine,
-for 203 s of processor time; with `--workers 2` (the CI machine's cores) it took the time given
-in the section "Run times" below.
+Build time, from the index that `dampix tables` writes: 56.6 s with 8 workers on this machine
+with source-bulk voltages up to 1.5 V, for 203 s of processor time, and 66.9 s since they reach
+2.5 V. The section "Run times" below gives the time with `--workers 2` (the CI machine's cores).
 
 ### Lookups
 
@@ -314,11 +314,15 @@ Measured on this machine (8 cores) unless said otherwise.
 | Step | Time |
 | --- | --- |
 | `make tables`, 8 workers | 66.9 s with source-bulk voltages up to 2.5 V (56.6 s up to 1.5 V) |
-| `dampix tables --workers 2` | 102 s |
-| `make size` | about 1.5 s |
+| `dampix tables --workers 2` | 102 s with source-bulk voltages up to 1.5 V |
+| `make size` | about 3 s, with the AC runs of the switch terminals and the photodiode node |
 | `make predict`, 40 predictions with the kernel and cds benches | about 25 s |
-| `.ci/run` on a clean clone, whole, 2 cores | 465 s (install 26 s, tests 43 s, build with tables 90 s, predict 7 s, signoff 299 s) |
+| `.ci/run` on a clean clone, whole, 2 cores | 1775 s (install 39 s, tests 145 s, build with tables 192 s, predict 55 s, signoff 1344 s, of which spec 1048 s and faults 295 s) |
+| `.ci/run` on a clean clone, whole, 8 cores | 660 s (install 35 s, tests 102 s, build 83 s, predict 32 s, signoff 408 s) |
 
-The CI figures are from a clean clone of the commit "Exchange network of dampix_cell with its
-kernel and diffusion benches", beside a copy of the shared folder, with an empty HOME, run under
-`taskset -c 0,1` to take the CI machine's two cores.
+The 2-core figures are from a clean clone of the commit "The cds bench's exposure bound uses the
+edge time, and the pixel's sizing names what holds its swing and full-scale charge" and the
+8-core ones from its parent "Pixel, source follower and CDS write, with the cds and noise
+benches", each beside a copy of the shared folder, with an empty HOME. The 2-core run took
+`taskset -c 0,1` to take the CI machine's two cores. The cds bench takes 23 s to 28 s a run and
+runs at three corners and 40 samples; the noise bench takes 10 s to 13 s at three corners.
