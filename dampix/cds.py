@@ -108,7 +108,7 @@ def current_pwl(windows, full_scale_na, edge_ns=EDGE_NS):
             raise CdsError(f"light windows overlap or are too short at {rise:g} ns")
         amps = f"{level * full_scale_na:.6g}n"
         points += [(rise, "0"), (rise + edge_ns, amps), (fall - edge_ns, amps), (fall, "0")]
-    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10g}n {level}" for time, level in points) + ")"
 
 
 def _gaps(windows, end):

@@ -112,6 +112,8 @@ def measure(arguments):
         for line in noise.report(found):
             print(line)
         return 0
+    if arguments.bench == "comparator":
+        return measure_comparator(text, arguments.spec)
     if arguments.bench == "cds":
         try:
             spec = render.specification.load(arguments.spec)
@@ -145,6 +147,34 @@ def measure(arguments):
     else:
         print(f"weight_ratio = {ratio:.6g}")
         print(f"sigma_one_update = {sigma:.6g}")
+    return 0
+
+
+COMPARATOR_FIGURES = ("offset_mv", "level_error_mv", "read_gain_error_pct", "trip_delay_ns", "white_margin_lsb",
+                      "kickback_mv", "white_count", "input_low_v", "input_high_v", "neighbour_mv",
+                      "read_change_mv", "overrange_change_mv", "read_misses")
+
+
+def measure_comparator(text, spec_path):
+    from dampix import comparator
+
+    try:
+        found = comparator.measure(text, render.specification.load(spec_path))
+    except (comparator.ComparatorError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    for pixel, error in found["zero_slope_mv"].items():
+        print(f"* pixel {pixel}: node {found['nodes_v'][pixel]:.4f} V above vref, trip error {error:.4f} mV at zero "
+              f"slope and {found['conversion_mv'][pixel]:.4f} mV at the conversion slope")
+    print(f"* line through the zero-slope errors: gain error {found['zero_gain_error_pct']:.4f} %, farthest level "
+          f"{found['zero_level_error_mv']:.4f} mV")
+    for miss in found["misses"]:
+        print(f"* miss: {miss}")
+    for name in COMPARATOR_FIGURES:
+        if found[name] is None:
+            print(f"* {name} not measured: see the misses above")
+        else:
+            print(f"{name} = {found[name]:.6g}")
     return 0
 
 
@@ -216,8 +246,9 @@ def main(argv=None):
     command.set_defaults(run=predict)
 
     command = commands.add_parser("measure",
-                                  help="figures of a kernel, diffusion, cds or noise bench from its ngspice output")
-    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise"))
+                                  help="figures of a kernel, diffusion, cds, noise or comparator bench from its "
+                                       "ngspice output")
+    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise", "comparator"))
     command.add_argument("output", help="what ngspice printed for the bench (signoff: $SIGNOFF_DIR/run.log)")
     command.add_argument("--spec", default=str(render.specification.DEFAULT))
     command.set_defaults(run=measure)

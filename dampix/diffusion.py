@@ -76,7 +76,8 @@ def pwl(windows, high, low=0):
         if rise < points[-1][0] + EDGE_NS:
             raise MeasureError(f"windows overlap or start before 0 at {rise:g} ns")
         points += [(rise, low), (rise + EDGE_NS, high), (fall - EDGE_NS, high), (fall, low)]
-    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+    # Ten digits, because six merge the two corners of a 0.5 ns edge beyond 100 us.
+    return "pwl(" + " ".join(f"{time:.10g}n {level}" for time, level in points) + ")"
 
 
 def steps(levels, edge=1.0):
@@ -89,7 +90,7 @@ def steps(levels, edge=1.0):
         if start < points[-1][0] + edge:
             raise MeasureError(f"a step at {start:g} ns comes less than {edge:g} ns after the one before")
         points += [(start, points[-1][1]), (start + edge, level)]
-    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10g}n {level}" for time, level in points) + ")"
 
 
 def diffusion_schedule(timing):

@@ -4,7 +4,7 @@ import math
 import statistics
 from pathlib import Path
 
-from dampix import cds, diffusion, gain_stage, render, runner, spec as specification
+from dampix import cds, comparator, diffusion, gain_stage, render, runner, spec as specification
 from dampix.render import dotted
 
 SAMPLES = 40
@@ -29,6 +29,7 @@ TOLERANCES = {
     "sf_swing_v": ("relative", 0.10, "V"),
     "full_scale_fc": ("relative", 0.10, "fC"),
     "step_v": ("relative", 0.25, "V"),
+    "offset_mv": ("absolute", 1.0, "mV"),
 }
 
 
@@ -150,6 +151,19 @@ def cds_figures_of(folder, spec):
         raise PredictError(f"{folder / 'cds.sp'}: {error}") from None
 
 
+def comparator_offset_of(folder, spec):
+    """offset_mv of the comparator bench, from what it printed."""
+    path = Path(folder) / "comparator.out"
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictError(f"comparator bench: {error}") from None
+    try:
+        return comparator.measure(text, spec)["offset_mv"]
+    except comparator.ComparatorError as error:
+        raise PredictError(f"{path}: {error}") from None
+
+
 def implied_full_scale(sizing, spec, figures):
     """The full-scale charge (fC) that the cds bench shows: the middle pixel's light, which the
     engine's full scale sets, over the span that its follower drop writes."""
@@ -189,6 +203,13 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
             keys.append((bench, name))
 
     for name, corner in corners.items():
+        folder = runs / f"comparator-{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "dampix_cell.spice").write_text(whole)
+        jobs.append((render.comparator_bench(spec, sizing, corner, ".", own=True), folder, "comparator"))
+        keys.append(("comparator", name))
+
+    for name, corner in corners.items():
         for bench, deck in (("kernel", render.kernel_bench(spec, sizing, corner, ".", own=True)),
                             ("gain", render.gain_bench(spec, sizing, corner, ".", own=True)),
                             ("op", op_deck(spec, sizing, corner)), ("tau", tau_deck(sizing, corner))):
@@ -221,6 +242,8 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
             found[("sf_swing_v", name)] = figures_of_cds["sf_swing_v"]
             found[("full_scale_fc", name)] = implied_full_scale(sizing, spec, figures_of_cds)
             found[("step_v", name)] = figures_of_cds["clamp_step_v"]
+        elif bench == "comparator":
+            found[("offset_mv", name)] = comparator_offset_of(job[1], spec)
         elif bench == "sf":
             found[("sf_gain", name)] = sf_gain_of(job[1], sizing, name)
         elif bench == "kernel":
@@ -261,6 +284,7 @@ def predictions(sizing, corners):
         found[("sf_swing_v", name)] = _predicted(sizing, "pixel", "follower", "predicted", "sf_swing_v", name)
         found[("full_scale_fc", name)] = _predicted(sizing, "pixel", "photodiode", "predicted", "full_scale_fc")
         found[("step_v", name)] = _predicted(sizing, "pixel", "clamp", "predicted", "step_v", name)
+        found[("offset_mv", name)] = _predicted(sizing, "autozero_switch", "predicted", "offset_mv_without_mismatch")
     found[("sigma_vq_mv", "tt")] = _predicted(sizing, "gain_stage", "predicted", "sigma_vq_mv")
     return found
 

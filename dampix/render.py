@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from dampix import cds, cell, diffusion, gain_stage, noise, spec as specification
+from dampix import cds, cell, comparator, diffusion, gain_stage, noise, spec as specification
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dampix_cell.limits.toml"
@@ -259,6 +259,31 @@ def cds_bench(spec, sizing, corner, cells, own):
     )
 
 
+COMPARATOR_STEP_NS = 40  # maximum time step of the comparator bench
+
+
+def comparator_bench(spec, sizing, corner, cells, own, max_step=COMPARATOR_STEP_NS):
+    _, timing = comparator.schedule_of(spec)
+    span = spec["signal"]["span"]
+    found = [(CDS_CELL, nets) for _, nets in instances(1, 1, lambda name, port: single_cell_lines(CDS_CELL, port))]
+    lines = []
+    for name, windows in timing["lines"].items():
+        lines.append((name, diffusion.pwl(windows, "{vdd}")))
+        if name == "az" or name.startswith("wr"):
+            lines.append((f"{name}_b", diffusion.pwl(windows, "0", "{vdd}")))
+    measures = comparator.measures(timing, lambda k: cell.pixel_net(*cell.PIXELS[k]), f"x{CDS_CELL}.in",
+                                   f"cmp_{CDS_CELL}")
+    template = ENVIRONMENT.get_template("benches/comparator.sp.j2")
+    return template.render(
+        **_array_bench(spec, sizing, corner, cells, own, found), vref=spec["signal"]["vref"], lines=lines,
+        ramp=comparator.ramp_pwl(timing["ramp"]), measures=measures, stop_ns=round(timing["end"], 3),
+        max_step=max_step, cell=CDS_CELL, reference=comparator.REFERENCE_PIXEL,
+        levels=", ".join(f"{level:g}" for level in [*comparator.LEVELS.values(), span]),
+        overrange_pixel=comparator.OVERRANGE_PIXEL, overrange=f"{spec['pixel']['overrange_v']:g}",
+        rest=f"{comparator.RAMP_REST:g}",
+    )
+
+
 def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
     spec = specification.load(spec_path)
     build = Path(build)
@@ -274,6 +299,7 @@ def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
         build / "benches" / "kernel.sp": kernel_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "cds.sp": cds_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "noise.sp": noise.noise_bench(spec, sizing, tt, "../cells", own=False),
+        build / "benches" / "comparator.sp": comparator_bench(spec, sizing, tt, "../cells", own=False),
     }
     for path, text in texts.items():
         path.write_text(text)

@@ -448,7 +448,8 @@ def size_autozero_switch():
         "predicted": {"offset_mv_without_mismatch": 0.0,
                       "note": "the dummy of half width takes back the half of the channel charge that reaches "
                               "the input; the rest is mismatch and the clock edges"},
-        "held_against": {"offset_mv_without_mismatch": "comparator bench (not built yet)"},
+        "held_against": {"offset_mv_without_mismatch": "offset_mv of the comparator bench at every corner "
+                                                        "(dampix predict, 1 mV)"},
     }
 
 

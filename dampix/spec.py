@@ -73,6 +73,13 @@ SCHEMA = {
         "brightest": Key("brightest photocurrent that the clamp holds below pixel.overrange_v, in full scales",
                          2.0, 1000.0, least_open=False),
     },
+    "read": {
+        "clock_mhz": Key("counter clock; the ramp rises one LSB in each period, MHz", 0.0),
+        "ramp_lsb": Key("rise of the ramp in one conversion, LSB", 1, 100000, whole=True, least_open=False),
+        "ramp_step_lsb": Key("step of the ramp below its rest before it rises, LSB", 0, 1000, whole=True,
+                             least_open=False),
+        "hold_us": Key("time that the ramp holds its step before it rises, us", 0.0, 100.0, least_open=False),
+    },
 }
 
 
@@ -127,6 +134,10 @@ def relations(spec):
     if not spec["signal"]["span"] < pixel["clamp_v"] < pixel["overrange_v"]:
         found.append(f"pixel.clamp_v = {pixel['clamp_v']:g} V must lie above signal.span and below "
                      "pixel.overrange_v")
+    read = spec["read"]
+    if read["ramp_lsb"] - read["ramp_step_lsb"] <= 2 ** spec["signal"]["bits"]:
+        found.append(f"read.ramp_lsb less read.ramp_step_lsb must exceed the {2 ** spec['signal']['bits']} codes, "
+                     "or a white state trips after the ramp")
     if 2 * spec["diffusion"]["nonoverlap_ns"] >= spec["diffusion"]["cycle_ns"] / 2:
         found.append("diffusion.nonoverlap_ns leaves no phase inside diffusion.cycle_ns")
     return found

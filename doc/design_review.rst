@@ -11,7 +11,8 @@ once more, with ngspice. We list what each review found, what the plan does abou
 test or run covers it. Today the gain bench, the sizing engine with its predictions, the
 ``dampix check-guard`` layout script, the network model, and the exchange network of
 ``dampix_cell`` with its kernel and diffusion benches, and its pixels, source follower and CDS
-write with the cds and noise benches exist, the latter two on the schematic only.
+write with the cds and noise benches, and its read and conversion with the comparator bench exist,
+the last three on the schematic only.
 The network model reproduces the figures of the second and third findings (see the network model
 note).
 
@@ -83,7 +84,8 @@ First review
      - offset_mv is extrapolated to zero slope from two slower ramps, ``cmp`` carries 50 fF in
        every bench, and the az switch is W 0.6 um with a W 0.3 um dummy.
      - spec:comparator_offset_corners
-     - No
+     - Yes, on the schematic (see "Read and conversion"): trip_delay_ns is printed and the offset
+       is read at zero slope in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - The bench mirrors' references on ``avdd`` made the measured current 3.2 uA while the cell
        drew 1.2 uA.
      - Blocks a row
@@ -108,23 +110,32 @@ carry it (below) and an item on the pending list until that part is built.
      - Shown by
    * - A rising ramp drives the floating stage input of a bright pixel about 1 V below V_Q, and
        the off NMOS switches on that node leak the auto-zero charge away.
-     - Not built yet
+     - Fixed (comparator bench)
      - One off switch passes 28 nA at -0.4 V (119 mV/us on 236 fF). At the stage's own V_Q the
        plate switches of the other three pixels and the az NMOS move a 1.5 V conversion by 18 mV
-       (4.7 LSB) at tt and 29 mV (7.5 LSB) at ss_hot. A falling ramp leaves below 0.03 mV.
-     - ``run.py switch_leak``
+       (4.7 LSB) at tt and 29 mV (7.5 LSB) at ss_hot. A falling ramp leaves below 0.03 mV. The
+       built read keeps the input at 0.231 V or more at every corner, the over-range state
+       included, and its level error is 0.053 mV at most.
+     - ``run.py switch_leak``; input_low_v and level_error_mv of the comparator bench in
+       the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - The stage cannot be a follower and auto-zeroed at once. If C is charged from the floating
        state node, it shares charge with C_P.
-     - Not built yet
-     - A 1.5 V state and 0.5 V left on C settle near 1.0 V, code 128 instead of full scale.
-     - Hand calculation
+     - Fixed (comparator bench)
+     - A 1.5 V state and 0.5 V left on C settle near 1.0 V, code 128 instead of full scale. The
+       built read never puts C on a node, and a white state reads 256.1 to 257.2 counts and
+       comes back within 2.5 mV.
+     - Hand calculation; white_count and read_change_mv of the comparator bench in
+       the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - The read moves the plate from ``vpl`` to the stage input, so the code contains the cell's
        V_Q minus the replica's. offset_mv as defined subtracts a node voltage that already
        contains it.
-     - Not built yet
+     - Fixed (comparator bench)
      - Sigma of stage minus replica is 3.4 mV (0.87 LSB) on shared bias lines and 4.3 mV
        (1.11 LSB) with separate mirrors. Mean plus 3 sigma is 10.3 mV and 14.1 mV against 5 mV.
-     - ``run.py vq_mismatch``
+       With a replica of four copies of the stage on the cell's own bias lines, the built read's
+       offset has a mean of -0.30 mV and a sigma of 1.05 mV over 40 samples, -3.46 mV to +2.86 mV
+       at 3 sigma.
+     - ``run.py vq_mismatch``; spec:comparator_offset in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - A step between pixel columns leaves vertical neighbours equal, so the diffusion and network
        rows cannot see the vertical C_E.
      - Built (diffusion bench)
@@ -136,10 +147,13 @@ carry it (below) and an item on the pending list until that part is built.
        2.1 %; the ce_vertical fault in the CI run of the commit "Exchange network of dampix_cell
        with its kernel and diffusion benches"
    * - Comparator lag carries a white pixel past count 255, and an 8-bit count wraps it to black.
-     - Not built yet
+     - Fixed (comparator bench)
      - A 1.5 V node is code 256 without lag and 258 to 262 with 260 ns to 680 ns of lag, stored as
-       2 to 6. The ramp of 272 LSB needs 27.2 us, while the plan allows 25.6 us.
-     - Hand calculation
+       2 to 6. The ramp of 272 LSB needs 27.2 us, while the plan allows 25.6 us. With the count
+       started at the reference trip, white counts 256.1 to 257.2 and saturates at 255, and it
+       trips 3.5 LSB to 5.1 LSB before the ramp of 280 LSB ends.
+     - Hand calculation; white_count and white_margin_lsb of the comparator bench in
+       the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
 
 Rules for the parts still to be built
 -------------------------------------
@@ -193,7 +207,9 @@ states in range. Five faults were found, and the plan was changed for each.
      - The replica that sets ``vpl`` takes the cells' own bias lines, and the input is drawn near
        100 um2.
      - spec:comparator_offset, with the replica on the cell's bias lines
-     - No
+     - Yes, on the schematic: offset_mv over 40 samples has a mean of -0.30 mV and a sigma of
+       1.05 mV (-3.46 mV to +2.86 mV at 3 sigma), and -0.34 mV to +0.35 mV at the corners, in
+       the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - The kernel bench on one cell closed on itself reaches every neighbour twice. An impulse on
        P1 leaves 0.652 on P1 and 0.174 on P2, a ratio of 3.75 instead of 7.5, so a correct engine
        missed equation 10 by 19 % and both log patches failed for the wrong reason.
@@ -210,13 +226,16 @@ states in range. Five faults were found, and the plan was changed for each.
      - Yes in the cds bench, on the schematic. The goals on overrange_node (twice full scale) and
        brightest_node (20 full scales) hold the node at or below 1.7 V at every corner, in the
        CI run of the commit "Pixel, source follower and CDS write, with the cds and noise
-       benches" (see "Pixel and CDS write" below). The comparator bench is not built yet.
+       benches" (see "Pixel and CDS write" below). In the comparator bench a state at
+       ``vref`` + 1.2 V never trips, reads back within 0.9 mV and takes the input no lower than
+       0.231 V (ss_hot), in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench".
    * - The comparator lag overran the end of the ramp. The input sees 0.46 of the ramp, so the
        run-on is 8.8 LSB at tt and up to about 11 LSB, past a ramp with 8 LSB of end margin.
      - Wrong figure
      - 16 LSB of end margin, a ramp of 280 LSB in 28.0 us.
      - white_margin_lsb of the comparator bench at every corner
-     - No
+     - Yes, on the schematic: 4.46 LSB (tt), 5.07 LSB (ss_hot) and 3.49 LSB (ff_cold), with a lag
+       of 1097 ns to 1131 ns (11 LSB to 11.3 LSB), in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench"
    * - Each read moved the state by several times 0.1 LSB. The restore puts the auto-zero residual
        (0.6 mV to 1.6 mV) on C_F, and the node switch adds 1.3 mV to 2.0 mV at low levels, where
        only its NMOS half conducts.
@@ -224,7 +243,9 @@ states in range. Five faults were found, and the plan was changed for each.
      - Dummies on the node side of the node switch and the az switch, an auto-zero residual below
        0.4 mV, and six reads in a row in the ripple bench.
      - read_disturb_mv and read_disturb_six_mv of the ripple bench
-     - No; the dummies are in the cell's schematic
+     - No. The dummies are in the cell's schematic, but the comparator bench reads 1.1 mV to
+       2.5 mV a read (read_change_mv, see "Read and conversion"), and the pending list holds the
+       case. The ripple bench is not built yet.
 
 The kernel bench now runs 2x2 cells with mirror edges and an impulse on pixel (1, 1), which two
 neighbours reach through block A and two through block B. In the CI run of the commit "Exchange
@@ -394,6 +415,99 @@ shared reset line, a pixel on its clamp beside the selected one (2 uV), and the 
 kit's ``dantenna`` model leaks 0.5 nA at 3.3 V from its soft-breakdown fit, which sets the dark
 level of the bench, and that a real exposure ending at t1 loses the stage's lag of about 70 ns,
 so the note asks for at least 3.6 us.
+
+Read and conversion
+-------------------
+
+The read was built to the plan on the switches that the write already has, with a comparator bench
+that the plan leaves open in its details: states written by the cell's own CDS write from the ramp
+line, a reference conversion that starts the count, windows for the slow ramps and a kickback
+figure. One reviewer with no part in it was given the requirements, the plan and the bench's scheme,
+and worked the read at every corner with ngspice (15 valid runs, 5 ns step). The first runs of the
+bench showed that a dark state never trips, and the project changed the plan's ramp to hold its
+step for 2 us before it rises. A second reviewer, also new to the design, was given that change and
+worked it at every corner (35 runs). The runs were kept outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The reference conversion of ``vref`` and every dark state never tripped. The 8 LSB step
+       puts the input only about 10 mV below V_Q, and the output climbs from V_Q to 1.45 V (tt),
+       1.26 V (ss_hot) and 1.73 V (ff_cold) before the ramp brings the input back. None passes half
+       the supply, so the count could not start. A state 2 LSB above ``vref`` tripped 4.8 LSB early.
+     - Blocks a row
+     - The ramp holds its 8 LSB step for 2 us before it rises 280 LSB. The output reaches its rail
+       within 1.5 us at every corner. The second reviewer found codes within 0.005 LSB of the
+       states from dark to 4 LSB and 1.5 us as the least hold with margin.
+     - The reference conversion of the comparator bench at every corner
+     - Yes, on the schematic
+   * - A state more than about 6 LSB below ``vref`` still gives no edge and would count to 255.
+       At ss_hot a state 6.66 LSB below peaks at 1.06 V.
+     - Minor
+     - The register samples ``cmp`` at the end of the hold and codes a low output as 0. This is the
+       bottom tier's, which is not built.
+     - The second reviewer's runs
+     - No
+   * - Windowed ramps hid a leak on the input from the gain and level figures, because the input
+       spends the same time below V_Q at every level. A 100 GOhm path from the input to ``cmp`` at
+       ss_hot moved the offset by 0.9 mV and the gain and level figures by less than 0.01.
+     - Wrong figure
+     - Conversions at the conversion slope run the whole ramp, and read_gain_error_pct and
+       level_error_mv come from them. The same leak now reads -0.331 % against -0.082 %.
+     - The bench's own run with the leak planted (see "Read and conversion of dampix_cell")
+     - Yes
+   * - The first kickback figure (the input's step from 90 % to 10 % of the output's fall, less
+       the ramp's share) was a small difference of two large terms at the conversion slope, and read
+       -0.25 mV windowed against -0.62 mV over a whole ramp for one state.
+     - Wrong figure
+     - kickback_mv comes from a read of its own, whose slow ramp stops 5 LSB past the trip and
+       holds for 10 us while the output falls to the bottom of its swing. Most of the kick comes
+       there, as the cascode leaves saturation: -1.15 mV to -1.69 mV over the corners.
+     - kickback_mv of the comparator bench
+     - Yes
+   * - A trip that falls past a window or inside the jump to it was read as a figure.
+     - Blocks a row
+     - Every window reaches 8 LSB past the expected lag. A trip outside its rising ramp is read
+       at the ramp's start or end and counted in read_misses, which a goal holds at 0.
+     - The measurement's tests and the read_misses goal
+     - Yes
+   * - The over-range read's restore pulls ``cmp`` through half the supply about 20 ns after the
+       ramp is back at rest.
+     - Minor
+     - The no-trip check ends at the ramp's top.
+     - overrange figures of the comparator bench
+     - Yes
+   * - The budgets' b and lag were low. The 8 LSB step moves the input 9.2 mV to 10.4 mV, so b is
+       0.29 to 0.34, not 0.40 to 0.46, and the lag is 10.9 LSB to 11.4 LSB, which leaves 3.4 LSB
+       to 5.1 LSB of the ramp after white.
+     - Wrong figure
+     - None needed; the margin stays positive. The figures are stated here and in the note.
+     - white_margin_lsb and trip_delay_ns
+     - Yes
+   * - Each read moves its state by 1.1 mV (ss_hot) to 2.5 mV (ff_cold), against the plan's 0.4 mV.
+       At ff_cold one read passes the 1.95 mV stretch limit of read_disturb.
+     - Blocks a stretch row
+     - Not fixed. The auto-zero residual on the input (0.4 mV to 0.6 mV) lands on C_F about three
+       times larger. The case stands on the pending list.
+     - read_change_mv of the comparator bench
+     - No
+
+Both reviewers found these sound: the input's range (0.23 V to 1.0 V over every read at every
+corner), the over-range state (no trip, ``cmp`` at 2.87 V or more through its ramp), the square-root
+law of the lag (ratios of 2.02 to 2.10 between the slopes, against 2), the write from the ramp line
+(nodes 0.3 mV to 2.6 mV from their levels), the pattern test (no node moved by more than 0.12 mV by
+the other pixels' writes and reads), 700 ns of auto-zero (the input flat within 1 uV from 300 ns at
+ss_hot) and 1.2 us of restore (0.01 mV at ss_hot). With the auto-zero switch removed, the writes
+land 100 mV to 900 mV off and the conversions miss their ramps. The measurement then reads each
+missed conversion at the end of its ramp, so the fault gives offsets of -6.2 mV (tt), +42.0 mV
+(ss_hot) and -26.0 mV (ff_cold) in the bench's own runs instead of no figure. Figures of the built bench
+are in the note "Read and conversion of dampix_cell" and in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench".
 
 Runs
 ----

@@ -44,7 +44,13 @@ def test_garbled_value_fails(value):
 
 def test_unknown_figure_fails():
     with pytest.raises(predict.PredictError, match="no tolerance"):
-        predict.judge("offset_mv", 1.0, 1.0)
+        predict.judge("nosuch_mv", 1.0, 1.0)
+
+
+def test_auto_zero_offset_is_held_to_one_millivolt():
+    assert predict.judge("offset_mv", 0.0, -0.999)[1]
+    assert not predict.judge("offset_mv", 0.0, -1.001)[1]
+    assert not predict.judge("offset_mv", 0.0, 1.001)[1]
 
 
 def test_relative_against_zero_fails():
@@ -188,12 +194,14 @@ def test_pixel_predictions_are_held_at_every_corner(small_sizing):
 def test_predict_runs_on_a_sizing(small_sizing, tmp_path, capsys):
     # The coarse tables of the tests need not meet the tolerances; the engine's own grid is held
     # to them by `make predict` in CI. Here the command must run, print every row and decide.
-    status = cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--samples", "8"])
+    # One corner besides tt, which the Monte Carlo always adds, keeps the test short on two cores.
+    status = cli.main(["predict", "--sizing", str(small_sizing), "--runs", str(tmp_path), "--samples", "8",
+                       "--corner", "ss_hot"])
     out = capsys.readouterr().out
     assert status in (0, 1)
     for figure in ("dc_gain_db", "trip_v", "input_drain_v", "source_drain_v", "ron_ohm", "tau_ns",
-                   "sigma_per_update", "idd_ua", "cds_gain", "sf_gain"):
-        assert out.count(figure) >= 3, figure
+                   "sigma_per_update", "idd_ua", "cds_gain", "sf_gain", "offset_mv"):
+        assert out.count(figure) >= 2, figure
     assert out.count("sigma_vq_mv") == 1
     assert ("predict: PASS" in out) == (status == 0)
 

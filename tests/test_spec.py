@@ -115,3 +115,13 @@ def test_photodiode_side_just_past_its_bounds(tmp_path):
     for bad in ("0.77", "20.01"):
         with pytest.raises(spec.SpecError, match="pixel.photodiode_um"):
             spec.load(write(tmp_path, GOOD.replace("photodiode_um = 8.0", f"photodiode_um = {bad}")))
+
+
+@pytest.mark.parametrize("given, good, bad", [
+    ("ramp_lsb = 280", "ramp_lsb = 265", "ramp_lsb = 264"),  # the ramp must end past full scale
+    ("hold_us = 2.0", "hold_us = 0.0", "hold_us = -0.1"),
+])
+def test_read_keys_just_past_their_bounds(tmp_path, given, good, bad):
+    assert spec.load(write(tmp_path, GOOD.replace(given, good)))
+    with pytest.raises(spec.SpecError, match=given.split()[0]):
+        spec.load(write(tmp_path, GOOD.replace(given, bad)))

@@ -168,8 +168,11 @@ transmission gate like the auto-zero switch, with its dummies on the node side. 
 these from charge injection is not built yet.
 The auto-zero switch is a transmission gate whose halves are twice the least width (0.6 um), so
 that a dummy of half width (0.3 um) can be drawn. Its predicted offset without mismatch is 0 mV,
-because each dummy takes back the half of its switch's channel charge that reaches the input. The
-comparator bench, which will hold that figure within 1 mV, is not built yet.
+because each dummy takes back the half of its switch's channel charge that reaches the input.
+`dampix predict` holds it within 1 mV against offset_mv of the comparator bench at every corner.
+The bench's offset (-0.46 mV to +0.14 mV) holds what the dummies leave and the shift of the stage's
+trip point with its output at a rail. The prediction says nothing of the read disturbance, which
+the same residual causes when the restore puts it on C_F.
 
 ### Default sizes
 
@@ -261,6 +264,16 @@ benches":
   scale) to the brightest one (20 full scales), from the tables with the body effect of the
   falling source. The bench reads it as photodiode 2 at t1 in its two lit writes.
 
+The auto-zero offset was added with the comparator bench. From `dampix predict` on this machine,
+on the sizing of the commit "Read and conversion through the auto-zeroed stage, with the comparator
+bench":
+
+| Figure | Corner | Predicted | Simulated | Difference | Tolerance |
+| --- | --- | ---: | ---: | ---: | ---: |
+| offset_mv | tt | 0 | -0.140 | +0.140 mV | 1 mV |
+| offset_mv | ss_hot | 0 | -0.464 | +0.464 mV | 1 mV |
+| offset_mv | ff_cold | 0 | +0.137 | -0.137 mV | 1 mV |
+
 The switch's on-resistance is read at 10 mV across it, a point that lies on the tables' grid in
 every axis, so the table and the `.op` agree to rounding; the check still catches a swapped width
 and length or a wrong body voltage. The time constant is read from a 20 mV step through the
@@ -316,9 +329,10 @@ Measured on this machine (8 cores) unless said otherwise.
 | `make tables`, 8 workers | 66.9 s with source-bulk voltages up to 2.5 V (56.6 s up to 1.5 V) |
 | `dampix tables --workers 2` | 102 s with source-bulk voltages up to 1.5 V |
 | `make size` | about 3 s, with the AC runs of the switch terminals and the photodiode node |
-| `make predict`, 40 predictions with the kernel and cds benches | about 25 s |
+| `make predict`, 43 predictions with the kernel, cds and comparator benches | about 60 s (the comparator bench takes 30 s a corner) |
 | `.ci/run` on a clean clone, whole, 2 cores | 1775 s (install 39 s, tests 145 s, build with tables 192 s, predict 55 s, signoff 1344 s, of which spec 1048 s and faults 295 s) |
 | `.ci/run` on a clean clone, whole, 8 cores | 660 s (install 35 s, tests 102 s, build 83 s, predict 32 s, signoff 408 s) |
+| `.ci/run` on a clean clone, whole, 2 cores, with the comparator bench | 4263 s (install 51 s, tests 321 s, build 291 s, predict 181 s, signoff 3419 s, of which spec 2639 s and faults 778 s) |
 
 The 2-core figures are from a clean clone of the commit "The cds bench's exposure bound uses the
 edge time, and the pixel's sizing names what holds its swing and full-scale charge" and the
@@ -326,3 +340,9 @@ edge time, and the pixel's sizing names what holds its swing and full-scale char
 benches", each beside a copy of the shared folder, with an empty HOME. The 2-core run took
 `taskset -c 0,1` to take the CI machine's two cores. The cds bench takes 23 s to 28 s a run and
 runs at three corners and 40 samples; the noise bench takes 10 s to 13 s at three corners.
+
+The 2-core run with the comparator bench is from a clean clone of the read and conversion work
+before its measurement counted missed conversions (the same decks but for two measure lines a
+conversion), on a day when this machine ran one diffusion deck in 34 s on an idle core, against
+about 20 s when the runs above were made. Scaled by that, it would take about 42 minutes. At the
+day's speed it passed the 60-minute budget by 11 minutes.
