@@ -506,7 +506,9 @@ the other pixels' writes and reads), 700 ns of auto-zero (the input flat within 
 ss_hot) and 1.2 us of restore (0.01 mV at ss_hot). With the auto-zero switch removed, the writes
 land 100 mV to 900 mV off and the conversions miss their ramps. The measurement then reads each
 missed conversion at the end of its ramp, so the fault gives offsets of -6.2 mV (tt), +42.0 mV
-(ss_hot) and -26.0 mV (ff_cold) in the bench's own runs instead of no figure. Figures of the built bench
+(ss_hot) and -26.0 mV (ff_cold) in the bench's own runs instead of no figure. In sign-off's run the
+faulted cell's simulation stopped at ff_cold, so the fault is still open (see the note "Read and
+conversion of dampix_cell"). Figures of the built bench
 are in the note "Read and conversion of dampix_cell" and in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench".
 
 Runs

@@ -141,4 +141,7 @@ The over-range state never trips, reads back within 1.01 mV and takes the input 
   larger. The ripple bench's six reads will show the sum; the pending list holds the case.
 - With the auto-zero switch removed (the autozero_removed fault), the writes land 100 mV to 900 mV
   off, 13 reads miss their ramps, and offset_mv reads -6.2 mV (tt), +42.0 mV (ss_hot) and
-  -26.0 mV (ff_cold) in the bench's own runs with the fault's schematic.
+  -26.0 mV (ff_cold) in the bench's own runs with the fault's schematic. In sign-off's run of the
+  fault the ff_cold run stopped on a time step too small (node vbp), so the row had no figure
+  there and the fault was not counted as caught. It stands on the pending list. A relative
+  tolerance of 1e-4 let that run finish, but then the run at tt stopped the same way.
