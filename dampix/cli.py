@@ -7,10 +7,10 @@ from dampix import render
 
 
 def netlist(arguments):
-    from dampix import gain_stage
+    from dampix import gain_stage, netlist as netlists
 
     try:
-        written = render.write_all(arguments.build, arguments.spec)
+        written = netlists.write_all(arguments.build, arguments.spec)
     except (render.specification.SpecError, gain_stage.SizingFileError, render.diffusion.MeasureError) as error:
         print(f"netlist: FAIL: {error}")
         return 1

@@ -106,7 +106,7 @@ def noise_bench(spec, sizing, corner, cells, own):
     levels = [(k, round(vref + fraction * span, 6)) for k, fraction in enumerate(LEVELS)]
     template = render.ENVIRONMENT.get_template("benches/noise.sp.j2")
     return template.render(
-        **render._array_bench(spec, sizing, corner, cells, own, found), **periphery,
+        **render.array_bench(spec, sizing, corner, cells, own, found), **periphery,
         pixel=PIXEL, cell=NOISE_CELL, node=node, group=group,
         others=[cell.pixel_net(*place) for k, place in cell.PIXELS.items() if k != PIXEL],
         levels=levels, middle=levels[MIDDLE][1],

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from dampix import cds, cell, comparator, diffusion, gain_stage, noise, spec as specification
+from dampix import cds, cell, comparator, diffusion, gain_stage, spec as specification
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dampix_cell.limits.toml"
@@ -114,8 +114,8 @@ def _samples(tag, times, rows, cols):
 ARRAY = (2, 2)  # cells of the kernel and diffusion benches
 
 
-def _array_bench(spec, sizing, corner, cells, own, found):
-    """What the kernel and diffusion decks share: models, periphery and the array."""
+def array_bench(spec, sizing, corner, cells, own, found):
+    """What the bench decks share: models, periphery and the array."""
     _, bias = gain_stage.from_sizing(sizing)
     return {"own": own, "corner": corner, "cells": cells, "b": dotted(bias), "bias_ua": spec["gain_stage"]["bias_ua"],
             "instances": found, "load_ff": spec["gain_stage"]["load_ff"]}
@@ -148,7 +148,7 @@ def diffusion_bench(spec, sizing, corner, cells, own):
                     for o in diffusion.ORIENTATIONS]
     template = ENVIRONMENT.get_template("benches/diffusion.sp.j2")
     return template.render(
-        **_array_bench(spec, sizing, corner, cells, own, found), cycles=timing.cycles, cycle_ns=timing.cycle,
+        **array_bench(spec, sizing, corner, cells, own, found), cycles=timing.cycles, cycle_ns=timing.cycle,
         phi1=diffusion.pwl(phi1, "{vdd}"), phi2=diffusion.pwl(phi2, "{vdd}"),
         ref=diffusion.pwl([schedule[o]["reference"] for o in diffusion.ORIENTATIONS], "{vdd}"),
         references=references, stop_ns=schedule[diffusion.ORIENTATIONS[-1]]["end"],
@@ -178,7 +178,7 @@ def kernel_bench(spec, sizing, corner, cells, own):
         references.append((name, diffusion.steps(levels)))
     template = ENVIRONMENT.get_template("benches/kernel.sp.j2")
     return template.render(
-        **_array_bench(spec, sizing, corner, cells, own, found),
+        **array_bench(spec, sizing, corner, cells, own, found),
         phi1=diffusion.pwl([schedule["write_phi1"]], "{vdd}"), phi2=diffusion.pwl(schedule["phi2"], "{vdd}"),
         ref=diffusion.pwl([schedule["reference"]], "{vdd}"),
         ref_impulse=diffusion.pwl([schedule["impulse_reference"]], "{vdd}"),
@@ -249,7 +249,7 @@ def cds_bench(spec, sizing, corner, cells, own):
 
     template = ENVIRONMENT.get_template("benches/cds.sp.j2")
     return template.render(
-        **_array_bench(spec, sizing, corner, cells, own, found), **periphery,
+        **array_bench(spec, sizing, corner, cells, own, found), **periphery,
         vref=spec["signal"]["vref"], lines=lines, light=light,
         levels=[f"{level:g}" for level in cds.LEVELS.values()], brightest=f"{spec['pixel']['brightest']:g}",
         samples=[(name, k, quantity, time, probe(k, quantity)) for name, k, quantity, time in timing["samples"]],
@@ -275,32 +275,10 @@ def comparator_bench(spec, sizing, corner, cells, own, max_step=COMPARATOR_STEP_
                                    f"cmp_{CDS_CELL}")
     template = ENVIRONMENT.get_template("benches/comparator.sp.j2")
     return template.render(
-        **_array_bench(spec, sizing, corner, cells, own, found), vref=spec["signal"]["vref"], lines=lines,
+        **array_bench(spec, sizing, corner, cells, own, found), vref=spec["signal"]["vref"], lines=lines,
         ramp=comparator.ramp_pwl(timing["ramp"]), measures=measures, stop_ns=round(timing["end"], 3),
         max_step=max_step, cell=CDS_CELL, reference=comparator.REFERENCE_PIXEL,
         levels=", ".join(f"{level:g}" for level in [*comparator.LEVELS.values(), span]),
         overrange_pixel=comparator.OVERRANGE_PIXEL, overrange=f"{spec['pixel']['overrange_v']:g}",
         rest=f"{comparator.RAMP_REST:g}",
     )
-
-
-def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
-    spec = specification.load(spec_path)
-    build = Path(build)
-    sizing = gain_stage.load(sizing_path or build / "sizing.json")
-    (build / "cells").mkdir(parents=True, exist_ok=True)
-    (build / "benches").mkdir(parents=True, exist_ok=True)
-    tt = corners()["tt"]
-    texts = {
-        build / "cells" / "dampix_gain.spice": gain_cell(sizing),
-        build / "cells" / "dampix_cell.spice": cell_netlist(sizing),
-        build / "benches" / "gain.sp": gain_bench(spec, sizing, tt, "../cells", own=False),
-        build / "benches" / "diffusion.sp": diffusion_bench(spec, sizing, tt, "../cells", own=False),
-        build / "benches" / "kernel.sp": kernel_bench(spec, sizing, tt, "../cells", own=False),
-        build / "benches" / "cds.sp": cds_bench(spec, sizing, tt, "../cells", own=False),
-        build / "benches" / "noise.sp": noise.noise_bench(spec, sizing, tt, "../cells", own=False),
-        build / "benches" / "comparator.sp": comparator_bench(spec, sizing, tt, "../cells", own=False),
-    }
-    for path, text in texts.items():
-        path.write_text(text)
-    return list(texts)

@@ -89,6 +89,50 @@ def test_cell_without_capacitors_fails(sized):
         render.cell_netlist(incomplete)
 
 
+# MODULE ORDER
+def package_imports():
+    """{module: dampix modules it imports at its top level} of every module of the package."""
+    import ast
+
+    found = {}
+    for path in (ROOT / "dampix").glob("*.py"):
+        names = set()
+        for node in ast.parse(path.read_text()).body:
+            if isinstance(node, ast.ImportFrom) and node.module == "dampix":
+                names |= {alias.name for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("dampix."):
+                names.add(node.module.split(".")[1])
+            elif isinstance(node, ast.Import):
+                names |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("dampix.")}
+        found[path.stem] = names
+    return found
+
+
+def test_package_imports_form_no_circle():
+    imports = package_imports()
+    assert {"render", "noise", "netlist"} <= set(imports)
+    done, path = set(), []
+
+    def visit(module):
+        assert module not in path, " -> ".join(path[path.index(module):] + [module])
+        if module in done:
+            return
+        path.append(module)
+        for name in sorted(imports.get(module, ())):
+            visit(name)
+        path.pop()
+        done.add(module)
+
+    for module in sorted(imports):
+        visit(module)
+
+
+def test_measurements_depend_on_the_renderer_and_not_back():
+    imports = package_imports()
+    assert "render" in imports["noise"]
+    assert not imports["render"] & {"noise", "netlist", "predict"}
+
+
 # BENCHES
 @pytest.fixture(scope="module")
 def diffusion_deck(sized):
