@@ -23,10 +23,17 @@ WRITE_FALL = (800.0, 1100.0)  # write: the ramp falls by the level over the CDS 
 NODE_FLOAT = 2000.0  # write: the node floats
 RAMP_START = 900.0  # read: the ramp steps down
 STEP_NS = 10.0
-JUMP_NS = 400.0  # to the start of a window
-RETURN_NS = 200.0  # the ramp back to rest
+JUMP_NS = 400.0  # least time of the jump to the start of a window
+RETURN_NS = 200.0  # least time of the ramp back to rest
+
+# The ramp rises no faster than this outside its measured rises (the jump to a window, the return
+# to rest after a write). A cell whose auto-zero never closes trips during such a move, and at
+# 2.3 V/us its output fell so fast that the run stopped on a time step too small. ngspice retries a
+# rejected step from its last Newton iterate, which the PSP models load, so no shorter step recovered.
+MOVE_V_PER_NS = 0.5e-3
 RESTORE_NS = 1200.0  # the node on the stage output after a read
-TAIL_NS = 400.0  # from the node floating to the end of an operation
+TAIL_NS = 400.0  # from the node floating to the end of a read
+REST_NS = 100.0  # from the ramp back at rest to the end of a write
 SAMPLE_AHEAD = 1.0
 
 # WINDOWS, LSB of ramp around the trip that the write's ramp step predicts
@@ -130,9 +137,11 @@ def schedule(ramp, gain, span, overrange):
             reference_from[pixel] = None
             lines[f"wr{pixel}"].append((start + OUTPUT_ON, start + NODE_FLOAT))
             step = level / gain
+            returned = start + NODE_FLOAT + 100 + max(RETURN_NS, step / MOVE_V_PER_NS)
             points += [(start + WRITE_FALL[0], RAMP_REST), (start + WRITE_FALL[1], RAMP_REST - step),
-                       (start + NODE_FLOAT + 100, RAMP_REST - step), (start + NODE_FLOAT + 300, RAMP_REST)]
+                       (start + NODE_FLOAT + 100, RAMP_REST - step), (returned, RAMP_REST)]
             floating = start + NODE_FLOAT
+            end = returned + REST_NS
         else:
             step_v = ramp.step_lsb * ramp.lsb_v
             slope = ramp.slope / divisor
@@ -153,7 +162,7 @@ def schedule(ramp, gain, span, overrange):
                 rising = stepped + ramp.hold_ns
                 points.append((rising, RAMP_REST - step_v))
             else:
-                rising = stepped + JUMP_NS
+                rising = stepped + max(JUMP_NS, (low + step_v) / MOVE_V_PER_NS)
                 points.append((rising, RAMP_REST + low))
             top = rising + (high - low) / slope
             flat = top + (KICK_HOLD_NS if kind == "kick" else 0.0)
@@ -166,12 +175,12 @@ def schedule(ramp, gain, span, overrange):
             lines[f"ref{pixel}"].append((node_on, back + 20))
             lines[f"wr{pixel}"].append((back + 25, back + 25 + RESTORE_NS))
             floating = back + 25 + RESTORE_NS
+            end = floating + TAIL_NS
             entry.update(stepped=stepped, rising=rising, top=top, flat=flat, back=back, low=low, high=high,
                          slope=slope, expected=expected, full=low <= -step_v, trips=kind != "kick" and level <= span)
         lines[f"rd{pixel}"].append((start + PLATE_INPUT, floating + 5))
         plate_from[pixel] = floating + 10
         az_from = floating + 20
-        end = floating + TAIL_NS
         entry.update(floating=floating, end=end)
         found.append(entry)
         start = end

@@ -280,5 +280,6 @@ def comparator_bench(spec, sizing, corner, cells, own, max_step=COMPARATOR_STEP_
         max_step=max_step, cell=CDS_CELL, reference=comparator.REFERENCE_PIXEL,
         levels=", ".join(f"{level:g}" for level in [*comparator.LEVELS.values(), span]),
         overrange_pixel=comparator.OVERRANGE_PIXEL, overrange=f"{spec['pixel']['overrange_v']:g}",
-        rest=f"{comparator.RAMP_REST:g}",
+        rest=f"{comparator.RAMP_REST:g}", trip_v=spec["gain_stage"]["trip_v"],
+        move=f"{comparator.MOVE_V_PER_NS * 1000:g}",
     )

@@ -269,6 +269,41 @@ def test_each_line_has_ordered_windows():
         assert flat == sorted(flat), name
 
 
+def unmeasured_rises(timing):
+    """[(from ns, to ns, V/ns)] of every rising stretch of the ramp outside a measured rise."""
+    measured = [(op["rising"], op["top"]) for op in timing["operations"] if "rising" in op]
+    found = []
+    for (t0, v0), (t1, v1) in zip(timing["ramp"], timing["ramp"][1:]):
+        if v1 > v0 and (t0, t1) not in measured:
+            found.append((t0, t1, (v1 - v0) / (t1 - t0)))
+    return found
+
+
+def test_ramp_rises_slowly_outside_its_measured_rises():
+    rises = unmeasured_rises(TIMING)
+    kinds = {op["kind"] for op in TIMING["operations"] for t0, t1, _ in rises if op["start"] <= t0 < op["end"]}
+    assert kinds == {"write", "read", "kick"}
+    assert max(rate for _, _, rate in rises) <= comparator.MOVE_V_PER_NS * (1 + 1e-9)
+    white = next(op for op in TIMING["operations"] if op["kind"] == "write" and op["level"] == SPAN)
+    assert any(rate == pytest.approx(comparator.MOVE_V_PER_NS) for t0, _, rate in rises
+               if white["start"] <= t0 < white["end"])
+
+
+def test_a_move_just_past_the_limit_is_found(monkeypatch):
+    fast = comparator.schedule(RAMP, GAIN, SPAN, OVERRANGE)
+    monkeypatch.setattr(comparator, "MOVE_V_PER_NS", comparator.MOVE_V_PER_NS * 1.01)
+    faster = comparator.schedule(RAMP, GAIN, SPAN, OVERRANGE)
+    assert max(rate for _, _, rate in unmeasured_rises(faster)) > max(rate for _, _, rate in unmeasured_rises(fast))
+    assert faster["end"] < fast["end"]
+
+
+def test_a_write_ends_after_its_ramp_is_back_at_rest():
+    for op in TIMING["operations"]:
+        if op["kind"] == "write":
+            back = max(time for time, volts in TIMING["ramp"] if op["start"] <= time <= op["end"])
+            assert op["end"] - back == pytest.approx(comparator.REST_NS)
+
+
 def test_ramp_pwl_refuses_time_going_back():
     with pytest.raises(comparator.ComparatorError):
         comparator.ramp_pwl([(0.0, 1.5), (10.0, 1.5), (5.0, 1.4)])
@@ -300,8 +335,8 @@ def test_measure_comparator_on_a_recorded_run(capsys):
 
     assert cli.main(["measure", "comparator", str(CASES / "comparator_tt.out")]) == 0
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(found["offset_mv"]) == pytest.approx(-0.140, abs=0.001)
-    assert float(found["white_margin_lsb"]) == pytest.approx(4.463, abs=0.001)
+    assert float(found["offset_mv"]) == pytest.approx(-0.126, abs=0.001)
+    assert float(found["white_margin_lsb"]) == pytest.approx(4.504, abs=0.001)
     assert float(found["read_misses"]) == 0
     assert float(found["input_low_v"]) == pytest.approx(0.2408, abs=0.0001)
 
@@ -373,6 +408,11 @@ def test_deck_measures_every_operation(deck):
         assert f"c_{op['index']}_before" in names and f"c_{op['index']}_after" in names
         if op["kind"] != "write" and op["trips"]:
             assert f"c_{op['index']}_trip" in names
+
+
+def test_deck_starts_the_stage_input_at_the_auto_zero_level(deck):
+    trip_v = specification.load()["gain_stage"]["trip_v"]
+    assert re.findall(r"(?m)^\.ic (.*)$", deck) == [f"v(xdut.in)={trip_v:g}"]
 
 
 def test_deck_integrates_with_gear_at_its_step(deck):
