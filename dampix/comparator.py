@@ -28,9 +28,10 @@ RETURN_NS = 200.0  # least time of the ramp back to rest
 
 # The ramp rises no faster than this outside its measured rises (the jump to a window, the return
 # to rest after a write). A cell whose auto-zero never closes trips during such a move, and at
-# 2.3 V/us its output fell so fast that the run stopped on a time step too small. ngspice retries a
-# rejected step from its last Newton iterate, which the PSP models load, so no shorter step recovered.
-MOVE_V_PER_NS = 0.5e-3
+# 2.3 V/us its output fell so fast that the run stopped on a time step too small; at 0.5 V/us one of
+# 40 samples at ff_cold still stopped. ngspice retries a rejected step from its last Newton iterate,
+# which the PSP models load, so no shorter step recovered.
+MOVE_V_PER_NS = 0.25e-3
 RESTORE_NS = 1200.0  # the node on the stage output after a read
 TAIL_NS = 400.0  # from the node floating to the end of a read
 REST_NS = 100.0  # from the ramp back at rest to the end of a write

@@ -335,8 +335,8 @@ def test_measure_comparator_on_a_recorded_run(capsys):
 
     assert cli.main(["measure", "comparator", str(CASES / "comparator_tt.out")]) == 0
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(found["offset_mv"]) == pytest.approx(-0.126, abs=0.001)
-    assert float(found["white_margin_lsb"]) == pytest.approx(4.504, abs=0.001)
+    assert float(found["offset_mv"]) == pytest.approx(-0.153, abs=0.001)
+    assert float(found["white_margin_lsb"]) == pytest.approx(4.482, abs=0.001)
     assert float(found["read_misses"]) == 0
     assert float(found["input_low_v"]) == pytest.approx(0.2408, abs=0.0001)
 
