@@ -507,9 +507,96 @@ ss_hot) and 1.2 us of restore (0.01 mV at ss_hot). With the auto-zero switch rem
 land 100 mV to 900 mV off and the conversions miss their ramps. The measurement then reads each
 missed conversion at the end of its ramp, so the fault gives offsets of -6.2 mV (tt), +42.0 mV
 (ss_hot) and -26.0 mV (ff_cold) in the bench's own runs instead of no figure. In sign-off's run the
-faulted cell's simulation stopped at ff_cold, so the fault is still open (see the note "Read and
-conversion of dampix_cell"). Figures of the built bench
+faulted cell's simulation stopped at ff_cold, so the fault stayed open until the bench was changed
+(see "A cell without auto-zero" below). Figures of the built bench
 are in the note "Read and conversion of dampix_cell" and in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench".
+
+A cell without auto-zero
+------------------------
+
+The landed work was measured once more on a clean clone, and one finding concerns the read
+(the plan's design review, measured at the review after the pixel and the read, finding 2). The
+fix changed the comparator bench, so one reviewer with no part in it was given the requirements,
+the plan and the change, and worked it at every corner with ngspice (9 runs of ``signoff sim`` at
+one corner and 11 decks of its own, no Monte Carlo samples). The runs were kept outside the
+repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - With the auto-zero switch removed (the autozero_removed fault), sign-off's comparator run at
+       ff_cold stopped on a time step too small at ``vbp``, so comparator_offset_corners had no
+       figure there and the fault was not counted as caught. The input has no DC path, and the
+       operating point at ff_cold ended with every node NaN in 10 of 40 mismatch samples. Transients
+       stopped while a fast rise of the ramp (2.3 V/us to a window, 2.5 V/us back to rest after a
+       0.5 V write) carried the floating input through the trip.
+     - Blocks a fault
+     - The transient starts with the stage input at the specified auto-zero level (0.70 V), and
+       outside its measured rises the ramp rises at 0.25 V/us at most. Both apply to the intact
+       cell, which is auto-zeroed at the start and trips only on the measured rises. The reviewer
+       worked the first form of the change, with rises of 0.5 V/us.
+     - sign-off's faults check (-322.8 mV to -351.0 mV over the corners in the clean-clone CI run
+       of the commit "autozero_removed leaves the pending list: the faulted cell's comparator runs
+       finish at every corner"), and the runs in the note "Read and conversion of dampix_cell"
+     - Yes, on the schematic
+   * - The recorded run of the bench at tt was taken with the old schedule, so three measurement
+       tests read it as 5 misses and an offset of -27.5 mV.
+     - Blocks CI
+     - The case was recorded again from the changed bench at tt.
+     - ``tests/test_comparator.py``
+     - Yes
+   * - The deck said that the intact cell leaves the initial level in a few nanoseconds. Its input
+       settles with a time constant of 50 ns to 60 ns and comes within 1 uV of its own level
+       0.42 us to 0.44 us after the start at ss_hot and ff_cold.
+     - Minor
+     - The deck's comment gives the settling time. The level at 600 ns is the same as without the
+       initial condition within 0.13 uV, 100 ns before auto-zero opens.
+     - The reviewer's runs with a 2 ns step
+     - Yes
+   * - The faulted runs given with the change used ``signoff sim --schematic``, which simulates the
+       schematic gain stage, while sign-off's fault run takes the extracted ``dampix_gain``, because
+       that cell has a layout. The old deck's ff_cold corner run stopped at 178.847 us only with the
+       extracted stage.
+     - Wrong figure
+     - The changed bench was run with the extracted stage too. At 0.5 V/us one of 40 faulted
+       samples at ff_cold still stopped inside a jump, so the rises were slowed to 0.25 V/us, where
+       every faulted run finishes at the corners and in 40 samples at tt and at ff_cold.
+     - The runs in the note "Read and conversion of dampix_cell"
+     - Yes
+   * - The initial condition would hide an operating point of the intact cell that fails to
+       converge. Without it the operating point converges at every corner.
+     - Minor
+     - None in the bench. The auto-zero level itself is held by ``dampix predict``'s operating
+       point run, which has no initial condition.
+     - ``dampix predict`` (trip_v, 30 mV)
+     - Yes
+   * - The ramp's falling moves are still fast: the write's fall (300 ns for up to 1.2 V), the
+       read's return to rest (200 ns) and the 10 ns step.
+     - Minor
+     - None needed. No faulted run stopped on one, in the reviewer's six runs or in the faulted
+       runs of the note.
+     - The same runs
+     - Yes
+
+The reviewer found these sound. The intact cell's figures moved by less than the 40 ns step's own
+spread, except the white margin (up to 0.041 LSB), and input_low_v, input_high_v and read_misses did
+not move. The windowed trips of pixels 3 and 4 read 0.034 mV to 0.057 mV lower at every corner,
+because after the longer jump the output starts its window 30 mV to 68 mV lower. The shift is the
+same at ff_cold as at ss_hot, so it is no leak. At every window start ``cmp`` was at least 1.24 V
+above half the supply, so no intact conversion trips during a jump. At ss_hot the input drifts by at
+most 0.09 uV/ns at the windowed levels, so the longest added float (1.64 us) bounds the drift below
+0.15 mV at the input, and the measured shift is smaller. At 0.25 V/us the longest added float is
+3.68 us and the same bound 0.33 mV, while the offset moved by at most 0.024 mV (ss_hot, in the runs
+of the note). The faulted cell fails its row by 64 to 74 times the limit at every corner, and still
+does with the input started at 0.69 V (-367.7 mV at ff_cold), so the figure depends on the initial
+charge but the verdict does not. The fault keeps its meaning, because nothing else gives the input a
+DC path.
 
 Runs
 ----

@@ -60,8 +60,18 @@ the trapezoidal rule rang on the state node by about 2 mV from step to step whil
 it through the node switch. Against a 5 ns step at tt, the figures moved by 0.07 mV (offset),
 0.03 mV (level error), 0.03 % (gain error), 7 ns (trip delay), 0.05 mV (kickback) and 0.003 LSB
 (white margin). A 60 ns step would save a fifth of the time, but ngspice stopped on a time step too
-small in the over-range write of 16 of 40 mismatch samples and at ff_cold. A run takes about 38 s
+small in the over-range write of 16 of 40 mismatch samples and at ff_cold. A run took about 38 s
 on one thread of this machine, and 233 s at the 5 ns step.
+
+Two settings of the bench serve a cell whose auto-zero never closes (see "A cell without
+auto-zero" below). The transient starts with the stage input at the specified auto-zero level of
+0.70 V (an `.ic`), and outside its measured rises the ramp rises at 0.25 V/us at most, so the jump
+to a window takes at least 400 ns and a write's return to rest at least 200 ns. The run grows from
+348.8 us to 381.7 us of simulated time, and sign-off's deck at tt from 43.3 to 45.4 processor-seconds
+(two runs side by side on an idle machine of this kind, 8 cores). The intact cell has its auto-zero closed at the start, its
+input settles within 1 uV of its own level 0.42 us to 0.44 us later (ss_hot and ff_cold), and it
+trips only on the measured rises, so neither setting changes what it reads beyond the step's spread
+(figures below).
 
 | Figure | Definition |
 | --- | --- |
@@ -107,7 +117,8 @@ rail less half the supply (1.44 V), g_m of 10.85 uS from the sizing's gm/ID and 
 
 ## Results on the schematic
 
-From sign-off's runs of the comparator bench in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench":
+The bench has changed since these runs, for a cell without auto-zero, and the section of that name
+below gives how far each figure moved. From sign-off's runs of the comparator bench in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench":
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -139,9 +150,73 @@ The over-range state never trips, reads back within 1.01 mV and takes the input 
 - Each read moves its state by 1.1 mV to 2.5 mV, against the plan's 0.4 mV. Auto-zero leaves 0.4 mV
   to 0.6 mV on the input, and the restore puts that charge on C_F, where it is about three times
   larger. The ripple bench's six reads will show the sum; the pending list holds the case.
-- With the auto-zero switch removed (the autozero_removed fault), the writes land 100 mV to 900 mV
-  off, 13 reads miss their ramps, and offset_mv reads -6.2 mV (tt), +42.0 mV (ss_hot) and
-  -26.0 mV (ff_cold) in the bench's own runs with the fault's schematic. In sign-off's run of the
-  fault the ff_cold run stopped on a time step too small (node vbp), so the row had no figure
-  there and the fault was not counted as caught. It stands on the pending list. A relative
-  tolerance of 1e-4 let that run finish, but then the run at tt stopped the same way.
+
+## A cell without auto-zero
+
+The fault autozero_removed takes both halves of the auto-zero switch out of the schematic, so the
+stage input keeps whatever charge the last operation left on it, and the row
+comparator_offset_corners must catch it. In sign-off's fault run on the commit "Pending rows of the
+read name the runs that their figures come from", the run at ff_cold stopped at 178.847 us on a time
+step too small. Sign-off simulates the cell's schematic with the extracted `dampix_gain`, because
+that cell has a layout. Runs of `signoff sim --schematic` with the fault's schematic stopped in two
+ways:
+
+- At the operating point. The input has no DC path, and at ff_cold the operating point ended with
+  every node NaN (10 of 40 mismatch samples).
+- In the transient, always while the ramp rose fast (the 400 ns jump to a window at about 2.3 V/us,
+  or the 200 ns return after a write, 2.5 V/us for the 0.5 V state) and carried the floating input
+  through the trip (8 of 40 samples at ff_cold, 3 of 40 at tt). The output then fell from its upper
+  rail at about 7 V/us between 40 ns steps, and ngspice cut the step to 5e-20 s without converging.
+  It retries a rejected step from its last Newton iterate, which the PSP models load, so no shorter
+  step recovers. The intact cell trips only on the slow measured rises.
+
+The bench now starts the stage input at the auto-zero level and limits the ramp's other rises (see
+"Comparator bench"). Both apply to the intact cell too. We tried other settings on the stopping
+runs first (with the schematic stage) and kept none of them:
+
+| Setting | Faulted runs that stopped |
+| --- | --- |
+| `rshunt` of 1e13, 1e14 or 1e15 ohm, without the initial condition | the operating point of ff_cold sample 4 failed at 1e13 and 1e15 ohm |
+| the initial condition with `trtol=1` | 8 of 40 samples at ff_cold, 2 of 40 at tt |
+| the initial condition alone | 1 of those 8 ff_cold samples |
+| the initial condition with `reltol=1e-4` | 1 of those 8 |
+| the initial condition with the KLU solver | 5 of those 8, 3 of them at the operating point |
+| the initial condition with a 20 ns maximum step | none of those 8, but every step of the run is halved |
+| the initial condition with rises of 0.5 V/us | none of 83 runs with the schematic stage; 1 of 40 ff_cold samples with the extracted stage (sample 25, at 229.8 us inside a jump) |
+
+With rises of 0.25 V/us every faulted run finishes, and the fault fails its row at every corner and
+in every sample. The corners are sign-off's faults check in the clean-clone CI run of the commit
+"autozero_removed leaves the pending list: the faulted cell's comparator runs finish at every
+corner", and the samples are runs of `signoff sim` of the fault's schematic with the extracted stage,
+as sign-off runs it:
+
+| Faulted runs | Finished | offset_mv |
+| --- | --- | --- |
+| tt, ss_hot, ff_cold | 3 of 3 | -322.8 to -351.0 (ss_hot) |
+| 40 samples at tt | 40 of 40 | -327.9 to -358.8 at 3 sigma |
+| 40 samples at ff_cold | 40 of 40 | -306.6 to -337.3 at 3 sigma |
+
+They differ from the -6.2 mV (tt), +42.0 mV (ss_hot) and -26.0 mV (ff_cold) of the earlier runs,
+whose input started wherever the operating point search left it (0.81 V in ff_cold sample 20). In
+the reviewer's run at 0.5 V/us with the input started at 0.69 V, ff_cold read -367.7 mV, so the
+figure depends on the input's first charge but the verdict does not. We did not trace the
+difference further. Every run misses 11 or 12 of its conversions.
+
+The intact cell's offset and level error moved by less than the 40 ns step's own spread against a
+5 ns step (0.07 mV and 0.03 mV), and its white margin by up to 0.04 LSB. These are runs of
+`signoff sim` of both versions with the extracted stage, same corners and seeds:
+
+| Figure | tt before / after | ss_hot before / after | ff_cold before / after |
+| --- | --- | --- | --- |
+| offset_mv | +0.001 / +0.005 | -0.340 / -0.316 | +0.353 / +0.371 |
+| level_error_mv | 0.0228 / 0.0244 | 0.0515 / 0.0519 | 0.0553 / 0.0543 |
+| white_margin_lsb | 4.442 / 4.462 | 5.081 / 5.123 | 3.435 / 3.457 |
+| read_change_mv | 1.736 / 1.733 | 1.128 / 1.113 | 2.556 / 2.547 |
+| trip_delay_ns | 1108.1 / 1108.0 | 1088.0 / 1088.0 | 1124.2 / 1124.0 |
+| kickback_mv | -1.535 / -1.543 | -1.692 / -1.690 | -1.152 / -1.158 |
+
+Over the 40 samples of comparator_offset at tt, offset_mv moved by -0.015 mV to +0.004 mV in each
+sample: mean -0.296 mV and sigma 1.053 mV before, -0.296 mV and 1.054 mV after. In the reviewer's
+runs at 0.5 V/us (see "A cell without auto-zero" in the design review) the windowed trips moved
+most, because after the longer jump the output starts its window lower and closer to settled, and
+the white state's own windowed reads disturbed it less before its whole read.
