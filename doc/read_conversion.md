@@ -60,18 +60,18 @@ the trapezoidal rule rang on the state node by about 2 mV from step to step whil
 it through the node switch. Against a 5 ns step at tt, the figures moved by 0.07 mV (offset),
 0.03 mV (level error), 0.03 % (gain error), 7 ns (trip delay), 0.05 mV (kickback) and 0.003 LSB
 (white margin). A 60 ns step would save a fifth of the time, but ngspice stopped on a time step too
-small in the over-range write of 16 of 40 mismatch samples and at ff_cold. A run took about 38 s
-on one thread of this machine, and 233 s at the 5 ns step.
+small in the over-range write of 16 of 40 mismatch samples and at ff_cold. Before the settings
+below, a run took about 38 s on one thread of this machine, and 233 s at the 5 ns step.
 
-Two settings of the bench serve a cell whose auto-zero never closes (see "A cell without
-auto-zero" below). The transient starts with the stage input at the specified auto-zero level of
-0.70 V (an `.ic`), and outside its measured rises the ramp rises at 0.25 V/us at most, so the jump
-to a window takes at least 400 ns and a write's return to rest at least 200 ns. The run grows from
-348.8 us to 381.7 us of simulated time, and sign-off's deck at tt from 43.3 to 45.4 processor-seconds
-(two runs side by side on an idle machine of this kind, 8 cores). The intact cell has its auto-zero closed at the start, its
-input settles within 1 uV of its own level 0.42 us to 0.44 us later (ss_hot and ff_cold), and it
-trips only on the measured rises, so neither setting changes what it reads beyond the step's spread
-(figures below).
+Two settings of the bench serve a cell whose auto-zero never closes (see "A cell without auto-zero"
+below). The transient starts with the stage input at the specified auto-zero level of 0.70 V (an
+`.ic`), and outside its measured rises the ramp rises at 0.25 V/us at most, so the jump to a window
+takes at least 400 ns and a write's return to rest at least 200 ns. The run grows from 348.8 us to
+381.7 us of simulated time, and sign-off's deck at tt from 43.3 to 45.4 processor-seconds (two runs
+side by side on an idle machine of this kind, 8 cores). The intact cell has its auto-zero closed at
+the start, its input settles within 1 uV of its own level 0.42 us to 0.44 us later (ss_hot and
+ff_cold), and it trips only on the measured rises, so neither setting moves its offset or level
+error beyond the step's spread (figures below).
 
 | Figure | Definition |
 | --- | --- |
