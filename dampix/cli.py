@@ -114,6 +114,8 @@ def measure(arguments):
         return 0
     if arguments.bench == "comparator":
         return measure_comparator(text, arguments.spec)
+    if arguments.bench == "read":
+        return measure_read(text, arguments.spec)
     if arguments.bench == "cds":
         try:
             spec = render.specification.load(arguments.spec)
@@ -150,9 +152,10 @@ def measure(arguments):
     return 0
 
 
-COMPARATOR_FIGURES = ("offset_mv", "level_error_mv", "read_gain_error_pct", "trip_delay_ns", "white_margin_lsb",
-                      "kickback_mv", "white_count", "input_low_v", "input_high_v", "neighbour_mv",
-                      "read_change_mv", "overrange_change_mv", "read_misses")
+COMPARATOR_FIGURES = ("offset_mv", "offset_square_root_mv", "lag_exponent", "trip_delay_ns", "conversion_check_mv",
+                      "zero_gain_error_pct", "zero_level_error_mv", "trip_misses")
+READ_FIGURES = ("level_error_mv", "read_gain_error_pct", "white_margin_lsb", "white_count", "kickback_mv",
+                "input_low_v", "input_high_v", "neighbour_mv", "read_change_mv", "overrange_change_mv", "read_misses")
 
 
 def measure_comparator(text, spec_path):
@@ -164,13 +167,33 @@ def measure_comparator(text, spec_path):
         print(f"measure: FAIL: {error}")
         return 1
     for pixel, error in found["zero_slope_mv"].items():
-        print(f"* pixel {pixel}: node {found['nodes_v'][pixel]:.4f} V above vref, trip error {error:.4f} mV at zero "
-              f"slope and {found['conversion_mv'][pixel]:.4f} mV at the conversion slope")
-    print(f"* line through the zero-slope errors: gain error {found['zero_gain_error_pct']:.4f} %, farthest level "
-          f"{found['zero_level_error_mv']:.4f} mV")
+        slopes = ", ".join(f"{value:.4f} mV at s/{divisor}" for divisor, value in found["errors_mv"][pixel].items())
+        print(f"* pixel {pixel}: node {found['nodes_v'][pixel]:.4f} V above vref, trip error {slopes}; "
+              f"{error:.4f} mV at zero slope")
+    print(f"* the lag grows as the slope to the power {found['lag_exponent']:.4f} from s/4 to s/64; "
+          "conversion_check_mv is the lag at the conversion slope less the fitted lag there; offset_square_root_mv is the "
+          "offset line's intercept by the rule 2 E(s/16) - E(s/4), for comparison")
     for miss in found["misses"]:
         print(f"* miss: {miss}")
     for name in COMPARATOR_FIGURES:
+        print(f"{name} = {found[name]:.6g}")
+    return 0
+
+
+def measure_read(text, spec_path):
+    from dampix import comparator, read
+
+    try:
+        found = read.measure(text, render.specification.load(spec_path))
+    except (comparator.ComparatorError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    for pixel, error in found["conversion_mv"].items():
+        print(f"* pixel {pixel}: node {found['nodes_v'][pixel]:.4f} V above vref, trip error {error:.4f} mV at the "
+              "conversion slope")
+    for miss in found["misses"]:
+        print(f"* miss: {miss}")
+    for name in READ_FIGURES:
         if found[name] is None:
             print(f"* {name} not measured: see the misses above")
         else:
@@ -246,9 +269,9 @@ def main(argv=None):
     command.set_defaults(run=predict)
 
     command = commands.add_parser("measure",
-                                  help="figures of a kernel, diffusion, cds, noise or comparator bench from its "
-                                       "ngspice output")
-    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise", "comparator"))
+                                  help="figures of a kernel, diffusion, cds, noise, comparator or read bench from "
+                                       "its ngspice output")
+    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise", "comparator", "read"))
     command.add_argument("output", help="what ngspice printed for the bench (signoff: $SIGNOFF_DIR/run.log)")
     command.add_argument("--spec", default=str(render.specification.DEFAULT))
     command.set_defaults(run=measure)

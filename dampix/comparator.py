@@ -1,7 +1,9 @@
-"""Stimulus timing of the comparator bench, and the figures read from its output."""
+"""Stimulus timing of the comparator and read benches, and the comparator bench's figures."""
 
 import math
 import re
+
+import numpy as np
 
 from dampix import cell, values
 
@@ -10,7 +12,11 @@ LEVELS = {1: 0.1, 2: 0.5, 3: 0.9}  # V above vref; the offset line runs through 
 WHITE_PIXEL = 4  # written at the span
 OVERRANGE_PIXEL = 1  # written again at pixel.overrange_v once its own reads are done
 REFERENCE_PIXEL = 1  # converted at vref before any write; its trip starts the count
-DIVISORS = (16, 4, 1)  # of the conversion slope, slowest first
+# The comparator bench reads every level at a sixteenth and a quarter of the conversion slope, and
+# the middle level also at a 64th, which gives the lag's exponent, and at the conversion slope for
+# the trip delay. Slowest first.
+OFFSET_DIVISORS = {1: (16, 4), 2: (64, 16, 4, 1), 3: (16, 4)}
+EXPONENT_PIXEL = 2
 RAMP_REST = 1.5  # V, inside the range that the left-plate transmission gate passes
 
 # TIMES INSIDE AN OPERATION, ns from its start
@@ -38,9 +44,13 @@ REST_NS = 100.0  # from the ramp back at rest to the end of a write
 SAMPLE_AHEAD = 1.0
 
 # WINDOWS, LSB of ramp around the trip that the write's ramp step predicts
+# A window reaches past the expected lag by LAG_SPREAD of it and AFTER_LSB more, which holds the
+# lag's spread over corners, an offset past the specification's limit and the state's rise over
+# the reads before.
 BEFORE_LSB = 3.0
 LAG_LSB = 11.0  # expected lag at the conversion slope, a fourth of it at a sixteenth
-AFTER_LSB = 8.0  # past the lag, so that the output falls through a tenth of the supply inside the window
+LAG_SPREAD = 0.3
+AFTER_LSB = 3.0
 REFERENCE_LSB = 30.0  # of the reference conversion's ramp, from its start
 KICK_PIXEL, KICK_DIVISOR = 2, 16
 KICK_LSB = 5.0  # past the written step, where the kick read's ramp stops
@@ -90,34 +100,83 @@ class Ramp:
 
 
 # TIMING
-def operations(span, overrange):
-    """[(kind, pixel, level above vref, divisor)] in bench order. Reads at a sixteenth and a
-    quarter of the conversion slope run a window around their trip; the conversions at the
-    conversion slope, the reference's included, start at the ramp's step. The kick read's ramp
-    stops just past the trip and holds while the output falls to the bottom of its swing."""
-    found = [("reference", REFERENCE_PIXEL, 0.0, 1)]
-    written = dict(LEVELS)
-    written[WHITE_PIXEL] = span
-    for pixel in cell.PIXELS:
-        found.append(("write", pixel, written[pixel], None))
-    for pixel in cell.PIXELS:
-        for divisor in DIVISORS:
-            found.append(("read", pixel, written[pixel], divisor))
-    found.append(("kick", KICK_PIXEL, written[KICK_PIXEL], KICK_DIVISOR))
-    found.append(("write", OVERRANGE_PIXEL, overrange, None))
-    found.append(("read", OVERRANGE_PIXEL, overrange, 1))
+# An operation is (kind, pixel, level above vref, divisor of the conversion slope):
+# - "reference": the pixel on vref, converted from the ramp's step; its trip starts the count
+# - "write": a CDS write of the level with C's left plate on the ramp
+# - "window": a read whose ramp jumps below the trip and rises at the slope over the divisor
+#   through a window around it
+# - "convert": a read over the whole ramp at the conversion slope, from the ramp's step
+# - "kick": a window read whose ramp stops past the trip and holds while the output falls to the
+#   bottom of its swing
+KINDS = ("reference", "write", "window", "convert", "kick")
+READS = ("reference", "window", "convert", "kick")
+
+
+def offset_operations():
+    """The comparator bench's operations: the three levels of the offset line written, then each
+    read in windows at the slopes of OFFSET_DIVISORS."""
+    found = [("write", pixel, level, None) for pixel, level in LEVELS.items()]
+    for pixel, level in LEVELS.items():
+        found += [("window", pixel, level, divisor) for divisor in OFFSET_DIVISORS[pixel]]
     return found
 
 
-def schedule(ramp, gain, span, overrange):
-    """Control windows of every line, the ramp's points and each operation's times."""
-    gain = values.real("gain", gain, ComparatorError)
+def pattern_operations(span, overrange, windows=False):
+    """The read bench's write-and-read pattern: the reference conversion, the four pixels written
+    (the offset line's levels and white at the span), each converted over the whole ramp, a kick
+    read, and last the over-range state written again on its pixel and converted. With windows,
+    the comparator bench's window reads come before each level's conversion, which makes the
+    whole bench that the comparator bench is held against."""
     span = values.real("span", span, ComparatorError)
     overrange = values.real("overrange", overrange, ComparatorError)
-    if not gain > 0:
-        raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
     if not 0 < span < overrange:
         raise ComparatorError(f"the over-range state of {overrange:g} V must lie above the span of {span:g} V")
+    written = dict(LEVELS)
+    written[WHITE_PIXEL] = span
+    found = [("reference", REFERENCE_PIXEL, 0.0, 1)]
+    found += [("write", pixel, written[pixel], None) for pixel in cell.PIXELS]
+    for pixel in cell.PIXELS:
+        if windows and pixel in LEVELS:
+            found += [("window", pixel, written[pixel], divisor) for divisor in OFFSET_DIVISORS[pixel]]
+        found.append(("convert", pixel, written[pixel], 1))
+    found.append(("kick", KICK_PIXEL, written[KICK_PIXEL], KICK_DIVISOR))
+    found.append(("write", OVERRANGE_PIXEL, overrange, None))
+    found.append(("convert", OVERRANGE_PIXEL, overrange, 1))
+    return found
+
+
+SLOW_PIXEL = 2
+SLOW_DIVISORS = (1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024)
+
+
+def slow_operations():
+    """The slow-ramp study: the offset line's middle level written on its pixel and read in a
+    window at each divisor of SLOW_DIVISORS, fastest first, each read after a write of its own, so
+    that every read starts from the same state and the state's rise over reads stays inside the
+    windows."""
+    level = LEVELS[SLOW_PIXEL]
+    found = []
+    for divisor in SLOW_DIVISORS:
+        found += [("write", SLOW_PIXEL, level, None), ("window", SLOW_PIXEL, level, divisor)]
+    return found
+
+
+def window_high(expected, divisor, lsb_v):
+    """The top of a window read's ramp above rest."""
+    return expected + ((1 + LAG_SPREAD) * LAG_LSB / math.sqrt(divisor) + AFTER_LSB) * lsb_v
+
+
+def schedule(ramp, gain, span, operations):
+    """Control windows of every line, the ramp's points and each operation's times. A window read
+    runs from BEFORE_LSB below the trip that its level predicts to window_high()."""
+    gain = values.real("gain", gain, ComparatorError)
+    span = values.real("span", span, ComparatorError)
+    if not gain > 0:
+        raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
+    if not span > 0:
+        raise ComparatorError(f"the span must be positive, got {span:g}")
+    if not operations:
+        raise ComparatorError("the bench has no operations")
     lines = {"az": []}
     for pixel in cell.PIXELS:
         for line in ("ref", "wr", "rd", "pl"):
@@ -127,11 +186,22 @@ def schedule(ramp, gain, span, overrange):
     plate_from = {k: 0.0 for k in cell.PIXELS}
     reference_from = {k: 0.0 for k in cell.PIXELS}
     found, start = [], 0.0
-    for index, (kind, pixel, level, divisor) in enumerate(operations(span, overrange)):
+    for index, (kind, pixel, level, divisor) in enumerate(operations):
+        if kind not in KINDS:
+            raise ComparatorError(f"operation {index}: unknown kind {kind!r}")
+        if pixel not in cell.PIXELS:
+            raise ComparatorError(f"operation {index}: no pixel {pixel!r}")
+        level = values.real("level", level, ComparatorError)
+        if kind != "write":
+            divisor = values.count("divisor", divisor, ComparatorError, 1)
+            if kind in ("reference", "convert") and divisor != 1:
+                raise ComparatorError(f"operation {index}: a {kind} runs at the conversion slope")
         entry = {"index": index, "kind": kind, "pixel": pixel, "level": level, "divisor": divisor, "start": start}
         lines["az"].append((az_from, start + AZ_OFF))
         lines[f"pl{pixel}"].append((plate_from[pixel], start + PLATE_OFF))
         if kind == "write":
+            if not level > 0:
+                raise ComparatorError(f"operation {index}: a write must be above vref, got {level:g} V")
             if reference_from[pixel] is None:
                 reference_from[pixel] = start + REFERENCE_ON
             lines[f"ref{pixel}"].append((reference_from[pixel], start + REFERENCE_OFF))
@@ -149,13 +219,15 @@ def schedule(ramp, gain, span, overrange):
             expected = level / gain
             if kind == "reference":
                 low, high = -step_v, (REFERENCE_LSB - ramp.step_lsb) * ramp.lsb_v
-            elif kind == "read" and divisor == 1:
+            elif kind == "convert":
                 low, high = -step_v, ramp.top_v
             elif kind == "kick":
                 low, high = expected - BEFORE_LSB * ramp.lsb_v, expected + KICK_LSB * ramp.lsb_v
             else:
                 low = expected - BEFORE_LSB * ramp.lsb_v
-                high = expected + (LAG_LSB / math.sqrt(divisor) + AFTER_LSB) * ramp.lsb_v
+                high = window_high(expected, divisor, ramp.lsb_v)
+            if low < -step_v:
+                raise ComparatorError(f"operation {index}: its window starts below the ramp's step")
             stepped = start + RAMP_START + STEP_NS
             points += [(start + RAMP_START, RAMP_REST), (stepped, RAMP_REST - step_v)]
             rising = stepped
@@ -194,10 +266,11 @@ def schedule(ramp, gain, span, overrange):
     return {"lines": lines, "ramp": points, "operations": found, "end": start}
 
 
-def schedule_of(spec):
-    """(ramp, schedule) of the bench for a specification."""
+def schedule_of(spec, operations=None):
+    """(ramp, schedule) of a bench for a specification, the comparator bench's by default."""
     ramp = Ramp.of(spec)
-    return ramp, schedule(ramp, spec["capacitors"]["cds_gain"], spec["signal"]["span"], spec["pixel"]["overrange_v"])
+    operations = offset_operations() if operations is None else operations
+    return ramp, schedule(ramp, spec["capacitors"]["cds_gain"], spec["signal"]["span"], operations)
 
 
 def ramp_pwl(points):
@@ -274,6 +347,30 @@ def read_values(text, timing):
     return found
 
 
+def trip_errors(printed, timing, gain, vref):
+    """({operation: trip error (V)}, {operation: ramp rise at the trip (V)}, {operation: trip time
+    (ns)}, [misses]) of every read that should trip. A read that does not trip while its ramp rises
+    is read at the start or the end of that rise, as a saturated count would read it, and counted as
+    a miss."""
+    errors, rises, trips, misses = {}, {}, {}, []
+    for op in timing["operations"]:
+        i = op["index"]
+        if op["kind"] in ("write", "kick") or not op["trips"]:
+            continue
+        trip = printed[(i, "trip")] * 1e9 if (i, "trip") in printed else math.inf
+        if op["rising"] <= trip <= op["top"] and (i, "ramp") in printed:
+            trips[i] = trip
+            rises[i] = printed[(i, "ramp")] - RAMP_REST
+        else:
+            early = printed[(i, "start")] <= 0
+            misses.append(f"operation {i} (pixel {op['pixel']}, slope / {op['divisor']}): no trip while its ramp "
+                          f"rose, read at its {'start' if early else 'end'}")
+            trips[i] = op["rising"] if early else op["top"]
+            rises[i] = op["low"] if early else op["high"]
+        errors[i] = rises[i] - (printed[(i, "before")] - vref) / gain
+    return errors, rises, trips, misses
+
+
 def line_fit(points):
     """(intercept, slope) of the least-squares line through [(x, y)]; the x must differ."""
     if len(points) < 2:
@@ -296,137 +393,125 @@ def largest(found):
     return key, found[key]
 
 
-def figures(text, timing, ramp, gain, vref):
-    """The comparator bench's figures from what ngspice printed."""
+# ZERO SLOPE
+# The lag grows as a power p of the slope, E(s / d) = E0 + L d^-p. The middle level is read at s/4,
+# s/16 and s/64, so that with r = 4^p
+#     r = (E(s/4) - E(s/16)) / (E(s/16) - E(s/64)),   E0 = E(s/16) - (E(s/4) - E(s/16)) / (r - 1)
+# at every level. The rule 2 E(s/16) - E(s/4) is this one at p = 0.5. The exponent drifts with the
+# slope, so it is taken over the slopes just below the ones that set E0. The fitted lag at the
+# conversion slope misses the read there by up to 0.26 mV at the corners, because the exponent
+# is lower at the fast end, so that read gives the trip delay but cannot hold E0 to 0.2 mV.
+EXPONENT_RANGE = (0.4, 0.65)  # of p; a ratio outside it is a miss, and p is held at the nearer end
+
+
+def lag_exponent(errors):
+    """(p, inside) of the lag from {divisor: error} at s/4, s/16 and s/64; inside is False where the
+    ratio gives no exponent within EXPONENT_RANGE, and p is then the nearer end."""
+    fast, slow = errors[4] - errors[16], errors[16] - errors[64]
+    low, high = EXPONENT_RANGE
+    if not (fast > 0 and slow > 0):
+        return (low if fast <= 0 else high), False
+    exponent = math.log(fast / slow, 4)
+    if not low <= exponent <= high:
+        return min(max(exponent, low), high), False
+    return exponent, True
+
+
+def zero_slope(errors, exponent):
+    """The trip error at zero slope from {divisor: error} at s/4 and s/16, for a lag that grows as
+    the slope to the power exponent."""
+    return errors[16] - (errors[4] - errors[16]) / (4 ** exponent - 1)
+
+
+def offset_figures(text, timing, ramp, gain, vref):
+    """The comparator bench's figures: the zero-slope trip error of each level, the offset line
+    through them, the lag's exponent, and the lag at the conversion slope with the fit's there."""
     gain = values.real("gain", gain, ComparatorError)
     vref = values.real("vref", vref, ComparatorError)
     if not gain > 0:
         raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
     printed = read_values(text, timing)
-    ops = timing["operations"]
-
-    # trips
-    # A conversion that does not trip while its ramp rises is read at the end of that ramp, as a
-    # saturated count would read it, and counted as a miss.
-    errors, rises, trips, misses = {}, {}, {}, []
-    for op in ops:
-        i = op["index"]
-        if op["kind"] in ("write", "kick"):
-            continue
-        if not op["trips"]:
-            if printed[(i, "cmp")] <= 0:
-                misses.append(f"operation {i}: the over-range state of pixel {op['pixel']} tripped before its ramp "
-                              "ended")
-            continue
-        trip = printed[(i, "trip")] * 1e9 if (i, "trip") in printed else math.inf
-        if op["rising"] <= trip <= op["top"] and (i, "ramp") in printed:
-            trips[i] = trip
-            rises[i] = printed[(i, "ramp")] - RAMP_REST
-        else:
-            early = printed[(i, "start")] <= 0
-            misses.append(f"operation {i} (pixel {op['pixel']}, slope / {op['divisor']}): no trip while its ramp "
-                          f"rose, read at its {'start' if early else 'end'}")
-            trips[i] = op["rising"] if early else op["top"]
-            rises[i] = op["low"] if early else op["high"]
-        errors[i] = rises[i] - (printed[(i, "before")] - vref) / gain
-
-    # zero slope and conversion slope, per written pixel
+    errors, _, _, misses = trip_errors(printed, timing, gain, vref)
     reads = {}
-    for op in ops:
-        if op["kind"] == "read" and op["trips"]:
+    for op in timing["operations"]:
+        if op["kind"] == "window" and op["pixel"] in LEVELS and op["trips"]:
             reads.setdefault(op["pixel"], {})[op["divisor"]] = op
-    if set(reads) != set(LEVELS) | {WHITE_PIXEL}:
-        raise ComparatorError("the bench must read every level and the white state")
-    zero, conversion, lag, nodes, converted = {}, {}, {}, {}, {}
+    if set(reads) != set(LEVELS):
+        raise ComparatorError("the bench must read every level of the offset line")
+    by_level, nodes = {}, {}
     for pixel, by_divisor in reads.items():
-        if set(by_divisor) != set(DIVISORS):
-            raise ComparatorError(f"pixel {pixel} lacks a read at one of the slopes")
-        slow, slower = errors[by_divisor[4]["index"]], errors[by_divisor[16]["index"]]
-        conversion[pixel] = errors[by_divisor[1]["index"]]
-        zero[pixel] = 2 * slower - slow
-        lag[pixel] = conversion[pixel] - zero[pixel]
-        nodes[pixel] = (printed[(by_divisor[16]["index"], "before")] + printed[(by_divisor[4]["index"], "before")]) / 2 - vref
-        converted[pixel] = printed[(by_divisor[1]["index"], "before")] - vref
-    intercept, zero_slope = line_fit([(nodes[p], zero[p]) for p in LEVELS])
-    base, slope = line_fit([(converted[p], conversion[p]) for p in LEVELS])
-    distances = {p: conversion[p] - (base + slope * converted[p]) for p in reads}
-    level_pixel, level_error = largest(distances)
-    zero_distances = {p: zero[p] - (intercept + zero_slope * nodes[p]) for p in reads}
-    delay_pixel = max(lag, key=lambda p: lag[p])
-
-    # count and margin
-    reference = next(op for op in ops if op["kind"] == "reference")
-    white = reads[WHITE_PIXEL][1]
-    count = ((trips[white["index"]] - white["rising"]) - (trips[reference["index"]] - reference["rising"])) / ramp.period_ns
-
-    # kickback: the input's step while the output falls to its bottom, less the ramp's share
-    kick = next((op for op in ops if op["kind"] == "kick"), None)
-    if kick is None:
-        raise ComparatorError("the bench has no kick read")
-    i = kick["index"]
-    kickback = share = None
-    if (i, "highin") not in printed or (i, "highramp") not in printed:
-        misses.append(f"operation {i}: the kick read's output never fell through three quarters of the supply")
-    elif not printed[(i, "highramp")] - printed[(i, "aramp")] > 0:
-        misses.append(f"operation {i}: the kick read's output fell before its ramp rose")
-    elif not printed[(i, "endout")] < 0:
-        misses.append(f"operation {i}: the kick read's output was not below a tenth of the supply at the end of "
-                      "the hold")
-    else:
-        before = printed[(i, "highramp")] - printed[(i, "aramp")]
-        share = (printed[(i, "highin")] - printed[(i, "ain")]) / before
-        kickback = printed[(i, "endin")] - printed[(i, "highin")] - share * (printed[(i, "endramp")]
-                                                                            - printed[(i, "highramp")])
-
-    # pattern and range
-    first_read, last_write = {}, {}
-    for op in ops:
-        if op["kind"] == "write" and op["pixel"] not in first_read:
-            last_write[op["pixel"]] = op
-        elif op["kind"] == "read" and op["pixel"] not in first_read:
-            first_read[op["pixel"]] = op
-    neighbour = {p: printed[(first_read[p]["index"], "before")] - printed[(last_write[p]["index"], "after")]
-                 for p in first_read if p in last_write}
-    neighbour_pixel, neighbour_change = largest(neighbour)
-    changes = {op["index"]: printed[(op["index"], "after")] - printed[(op["index"], "before")]
-               for op in ops if op["kind"] == "read"}
-    change_index, change = largest(changes)
-    overrange = [op["index"] for op in ops if op["kind"] == "read" and not op["trips"]]
-    if not overrange:
-        raise ComparatorError("the bench has no over-range read")
-    conversions = [op["index"] for op in ops if op["kind"] != "write"]
+        missing = set(OFFSET_DIVISORS[pixel]) - set(by_divisor)
+        if missing:
+            raise ComparatorError(f"pixel {pixel} lacks window reads at the slopes s / {sorted(missing)}")
+        by_level[pixel] = {d: errors[op["index"]] for d, op in by_divisor.items()}
+        nodes[pixel] = sum(printed[(op["index"], "before")] for op in by_divisor.values()) / len(by_divisor) - vref
+    middle = by_level[EXPONENT_PIXEL]
+    exponent, inside = lag_exponent(middle)
+    if not inside:
+        misses.append(f"the lag's exponent from s/4, s/16 and s/64 lies outside {EXPONENT_RANGE[0]:g} to "
+                      f"{EXPONENT_RANGE[1]:g}; {exponent:g} was used")
+    zero = {p: zero_slope(e, exponent) for p, e in by_level.items()}
+    square_root = {p: 2 * e[16] - e[4] for p, e in by_level.items()}
+    lag = middle[1] - zero[EXPONENT_PIXEL]
+    fitted = (middle[16] - zero[EXPONENT_PIXEL]) * 16 ** exponent
+    intercept, slope = line_fit([(nodes[p], zero[p]) for p in LEVELS])
+    distances = {p: zero[p] - (intercept + slope * nodes[p]) for p in LEVELS}
     return {
         "offset_mv": 1000 * intercept,
-        "read_gain_error_pct": 100 * slope,
-        "level_error_mv": 1000 * abs(level_error),
-        "level_error_pixel": level_pixel,
-        "trip_delay_ns": lag[delay_pixel] / ramp.slope,
-        "trip_delay_pixel": delay_pixel,
-        "white_margin_lsb": (ramp.top_v - rises[white["index"]]) / ramp.lsb_v,
-        "white_count": count,
-        "white_code": min(ramp.codes - 1, max(0, math.floor(count))),
-        "kickback_mv": None if kickback is None else 1000 * kickback,
-        "rail_v": printed[(reference["index"], "rail")],
-        "share": share,
-        "read_misses": len(misses),
+        "offset_square_root_mv": 1000 * line_fit([(nodes[p], square_root[p]) for p in LEVELS])[0],
+        "zero_gain_error_pct": 100 * slope,
+        "zero_level_error_mv": 1000 * abs(largest(distances)[1]),
+        "lag_exponent": exponent,
+        "trip_delay_ns": lag / ramp.slope,
+        "conversion_check_mv": 1000 * (lag - fitted),
+        "trip_misses": len(misses),
         "misses": misses,
-        "input_low_v": min(printed[(i, "low")] for i in conversions),
-        "input_high_v": max(printed[(i, "high")] for i in conversions),
-        "neighbour_mv": 1000 * neighbour_change,
-        "neighbour_pixel": neighbour_pixel,
-        "read_change_mv": 1000 * change,
-        "read_change_operation": change_index,
-        "overrange_change_mv": 1000 * largest({i: changes[i] for i in overrange})[1],
         "zero_slope_mv": {p: 1000 * value for p, value in zero.items()},
-        "conversion_mv": {p: 1000 * value for p, value in conversion.items()},
-        "lag_mv": {p: 1000 * value for p, value in lag.items()},
-        "zero_gain_error_pct": 100 * zero_slope,
-        "zero_level_error_mv": 1000 * abs(largest(zero_distances)[1]),
+        "errors_mv": {p: {d: 1000 * value for d, value in e.items()} for p, e in by_level.items()},
         "nodes_v": nodes,
     }
 
 
+# SLOW RAMPS
+def slow_errors(text, spec):
+    """{divisor: trip error (V)} of what the slow-ramp study printed; a read that missed its trip
+    fails."""
+    ramp, timing = schedule_of(spec, slow_operations())
+    printed = read_values(text, timing)
+    errors, _, _, misses = trip_errors(printed, timing, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    if misses:
+        raise ComparatorError(f"the slow-ramp run missed {len(misses)} trips, the first {misses[0]}")
+    return {op["divisor"]: errors[op["index"]] for op in timing["operations"] if op["index"] in errors}
+
+
+FIT_EXPONENTS = (0.3, 0.8, 0.0001)  # from, to and step of the exponents that power_fit tries
+
+
+def power_fit(points):
+    """(E0, L, p) of the least-squares fit E = E0 + L d^-p through [(divisor, error)], with p the
+    best of FIT_EXPONENTS; three distinct divisors at least, and a best p at an end of the range
+    fails."""
+    divisors = sorted({d for d, _ in points})
+    if len(divisors) < 3 or len(divisors) != len(points) or divisors[0] <= 0:
+        raise ComparatorError("a power fit needs three distinct positive divisors, each once")
+    x = np.array([d for d, _ in points], dtype=float)
+    y = np.array([e for _, e in points], dtype=float)
+    first, last, step = FIT_EXPONENTS
+    exponents = np.arange(first, last + step / 2, step)
+    best = None
+    for exponent in exponents:
+        basis = np.column_stack([np.ones_like(x), x ** -exponent])
+        solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        residual = float(np.sum((basis @ solution - y) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(solution[0]), float(solution[1]), float(exponent))
+    _, zero, lag, exponent = best
+    if exponent <= first + step / 2 or exponent >= last - step / 2:
+        raise ComparatorError(f"the best exponent {exponent:g} lies at an end of {first:g} to {last:g}")
+    return zero, lag, exponent
+
+
 def measure(text, spec):
-    """figures() of what the bench printed for a specification."""
+    """offset_figures() of what the comparator bench printed for a specification."""
     ramp, timing = schedule_of(spec)
-    return figures(text, timing, ramp, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    return offset_figures(text, timing, ramp, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])

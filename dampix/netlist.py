@@ -19,6 +19,7 @@ def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
         build / "benches" / "cds.sp": render.cds_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "noise.sp": noise.noise_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "comparator.sp": render.comparator_bench(spec, sizing, tt, "../cells", own=False),
+        build / "benches" / "read.sp": render.read_bench(spec, sizing, tt, "../cells", own=False),
     }
     for path, text in texts.items():
         path.write_text(text)

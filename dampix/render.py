@@ -116,9 +116,9 @@ ARRAY = (2, 2)  # cells of the kernel and diffusion benches
 
 def array_bench(spec, sizing, corner, cells, own, found):
     """What the bench decks share: models, periphery and the array."""
-    _, bias = gain_stage.from_sizing(sizing)
-    return {"own": own, "corner": corner, "cells": cells, "b": dotted(bias), "bias_ua": spec["gain_stage"]["bias_ua"],
-            "instances": found, "load_ff": spec["gain_stage"]["load_ff"]}
+    devices, bias = gain_stage.from_sizing(sizing)
+    return {"own": own, "corner": corner, "cells": cells, "b": dotted(bias), "stage": dotted(devices),
+            "bias_ua": spec["gain_stage"]["bias_ua"], "instances": found, "load_ff": spec["gain_stage"]["load_ff"]}
 
 
 def _levels(spec):
@@ -259,27 +259,72 @@ def cds_bench(spec, sizing, corner, cells, own):
     )
 
 
-COMPARATOR_STEP_NS = 40  # maximum time step of the comparator bench
-
-
-def comparator_bench(spec, sizing, corner, cells, own, max_step=COMPARATOR_STEP_NS):
-    _, timing = comparator.schedule_of(spec)
-    span = spec["signal"]["span"]
-    found = [(CDS_CELL, nets) for _, nets in instances(1, 1, lambda name, port: single_cell_lines(CDS_CELL, port))]
+# TIME STEP AND TOLERANCE of the comparator and read benches, from their spread at tt
+READ_STEP_NS = 40
+READ_RELTOL = 1e-4
+COMPARATOR_SECONDS = 20  # a run at tt on one thread, for the deck's header
+READ_SECONDS = 30
+STUDY_TITLES = {
+    "whole": (", whole: the comparator bench's reads inside the read bench's pattern",
+              "This deck holds the comparator bench against the read bench's whole pattern: the "
+              "reference conversion, the four writes, each level's window reads followed by its "
+              "conversion over the whole ramp, the kick read and the over-range state. Its "
+              "offset_mv must agree with the comparator bench's."),
+    "slow": (", slow ramps: one level read at ramps down to a 1024th of the conversion slope",
+             "This deck measures the lag's growth with the slope: pixel 2 is written at 0.5 V above "
+             "vref before each read, and read in a window at the conversion slope over 1 to 1024, "
+             "and the zero-slope rule of the comparator bench is held against the trip error that "
+             "these slopes extrapolate to."),
+}
+def _read_lines(timing):
     lines = []
     for name, windows in timing["lines"].items():
         lines.append((name, diffusion.pwl(windows, "{vdd}")))
         if name == "az" or name.startswith("wr"):
             lines.append((f"{name}_b", diffusion.pwl(windows, "0", "{vdd}")))
+    return lines
+
+
+def _read_deck(template, spec, sizing, corner, cells, own, timing, max_step, reltol, **extra):
+    found = [(CDS_CELL, nets) for _, nets in instances(1, 1, lambda name, port: single_cell_lines(CDS_CELL, port))]
     measures = comparator.measures(timing, lambda k: cell.pixel_net(*cell.PIXELS[k]), f"x{CDS_CELL}.in",
                                    f"cmp_{CDS_CELL}")
-    template = ENVIRONMENT.get_template("benches/comparator.sp.j2")
-    return template.render(
-        **array_bench(spec, sizing, corner, cells, own, found), vref=spec["signal"]["vref"], lines=lines,
-        ramp=comparator.ramp_pwl(timing["ramp"]), measures=measures, stop_ns=round(timing["end"], 3),
-        max_step=max_step, cell=CDS_CELL, reference=comparator.REFERENCE_PIXEL,
-        levels=", ".join(f"{level:g}" for level in [*comparator.LEVELS.values(), span]),
-        overrange_pixel=comparator.OVERRANGE_PIXEL, overrange=f"{spec['pixel']['overrange_v']:g}",
-        rest=f"{comparator.RAMP_REST:g}", trip_v=spec["gain_stage"]["trip_v"],
-        move=f"{comparator.MOVE_V_PER_NS * 1000:g}",
-    )
+    return ENVIRONMENT.get_template(template).render(
+        **array_bench(spec, sizing, corner, cells, own, found), vref=spec["signal"]["vref"],
+        lines=_read_lines(timing), ramp=comparator.ramp_pwl(timing["ramp"]), measures=measures,
+        stop_ns=round(timing["end"], 3), max_step=f"{max_step:g}", reltol=f"{reltol:g}", cell=CDS_CELL,
+        trip_v=spec["gain_stage"]["trip_v"], move=f"{comparator.MOVE_V_PER_NS * 1000:g}", **extra)
+
+
+def comparator_bench(spec, sizing, corner, cells, own, study=None, max_step=READ_STEP_NS, reltol=READ_RELTOL):
+    """The comparator bench, or with study "whole" or "slow" one of the decks that it is held
+    against; max_step (ns) and reltol are the bench's own unless a study of them sets others."""
+    if study is None:
+        operations, title = comparator.offset_operations(), ": the offset line's levels read in windows"
+        levels = ", ".join(f"{level:g}" for level in comparator.LEVELS.values())
+        description = (f"The levels {levels} V above vref are written on pixels 1 to 3, and each is read in "
+                       "turn in windows at a sixteenth and a quarter of the conversion slope. The middle "
+                       "level is also read at a 64th, which gives the lag's exponent, and at the conversion "
+                       "slope for the trip delay. These are the zero-slope trips of the offset rows; the "
+                       "write-and-read pattern is the read bench's.")
+    elif study == "whole":
+        operations = comparator.pattern_operations(spec["signal"]["span"], spec["pixel"]["overrange_v"], windows=True)
+        title, description = STUDY_TITLES[study]
+    elif study == "slow":
+        operations = comparator.slow_operations()
+        title, description = STUDY_TITLES[study]
+    else:
+        raise ValueError(f"no comparator study {study!r}")
+    _, timing = comparator.schedule_of(spec, operations)
+    return _read_deck("benches/comparator.sp.j2", spec, sizing, corner, cells, own, timing, max_step, reltol, title=title,
+                      description=description, before=f"{comparator.BEFORE_LSB:g}", seconds=COMPARATOR_SECONDS)
+
+
+def read_bench(spec, sizing, corner, cells, own, max_step=READ_STEP_NS, reltol=READ_RELTOL):
+    span, overrange = spec["signal"]["span"], spec["pixel"]["overrange_v"]
+    _, timing = comparator.schedule_of(spec, comparator.pattern_operations(span, overrange))
+    return _read_deck("benches/read.sp.j2", spec, sizing, corner, cells, own, timing, max_step, reltol,
+                      reference=comparator.REFERENCE_PIXEL,
+                      levels=", ".join(f"{level:g}" for level in [*comparator.LEVELS.values(), span]),
+                      kick_pixel=comparator.KICK_PIXEL, kick_divisor=comparator.KICK_DIVISOR,
+                      overrange_pixel=comparator.OVERRANGE_PIXEL, overrange=f"{overrange:g}", seconds=READ_SECONDS)

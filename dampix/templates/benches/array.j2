@@ -9,7 +9,7 @@
 .include {{ cells }}/dampix_cell.spice
 {% endmacro %}
 
-{% macro periphery(b, bias_ua, instances) %}
+{% macro periphery(b, stage, bias_ua, instances) %}
 * SUPPLY AND CELL PINS
 * Each cell's avdd pin is fed through its own 0 V source, so that its current is measured
 * without the mirrors and the replica upstream.
@@ -27,10 +27,13 @@ Icn avdd vcn {{ bias_ua }}u
 XCN vcn vcn 0 0 {{ b.vcn.model }} w={{ b.vcn.w }}u l={{ b.vcn.l }}u ng=1 m=1
 
 * PLATE RAIL
-* Four copies of the stage, auto-zeroed, on the cells' bias lines; the buffer is the periphery's.
-{% for copy in range(4) %}
-XREPLICA{{ copy }} replica replica vbp vcp vcn avdd 0 dampix_gain
-{% endfor %}
+* One auto-zeroed replica of the gain stage on the cells' bias lines, each transistor drawn four
+* times over (m=4); the buffer is the periphery's. The kit draws threshold and mobility mismatch
+* with a sigma over the root of m W L, so the replica scatters as the mean of four stages would.
+XRIN replica_mid replica 0 0 {{ stage.input.model }} w={{ stage.input.w }}u l={{ stage.input.l }}u ng=1 m=4
+XRCN replica vcn replica_mid 0 {{ stage.ncascode.model }} w={{ stage.ncascode.w }}u l={{ stage.ncascode.l }}u ng=1 m=4
+XRCP replica vcp replica_src avdd {{ stage.pcascode.model }} w={{ stage.pcascode.w }}u l={{ stage.pcascode.l }}u ng=1 m=4
+XRSRC replica_src vbp avdd avdd {{ stage.source.model }} w={{ stage.source.w }}u l={{ stage.source.l }}u ng=1 m=4
 Evpl vpl 0 replica 0 1
 {% endmacro %}
 
