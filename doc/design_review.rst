@@ -11,8 +11,8 @@ once more, with ngspice. We list what each review found, what the plan does abou
 test or run covers it. Today the gain bench, the sizing engine with its predictions, the
 ``dampix check-guard`` layout script, the network model, and the exchange network of
 ``dampix_cell`` with its kernel and diffusion benches, and its pixels, source follower and CDS
-write with the cds and noise benches, and its read and conversion with the comparator bench exist,
-the last three on the schematic only.
+write with the cds and noise benches, and its read and conversion with the comparator and read
+benches exist, the last three on the schematic only.
 The network model reproduces the figures of the second and third findings (see the network model
 note).
 
@@ -712,3 +712,143 @@ references carry no mismatch.
 A run with ``mm_ok=0`` added to all but one device of the stage netlist gives 1.87 mV per stage
 for the input NMOS and 1.68 mV for the PMOS source, the cascodes adding little. The shared mirrors move both stages together, which is why the
 difference on shared lines is smaller than the square root of two times one stage.
+
+Lean read benches
+-----------------
+
+The plan's design review measured the landed CI run on a clean clone after the pixel and the read
+(its findings 1 and 4), and its fifth round found that the CI budget would not close on the
+extracted cell (its finding 5). The fix split the comparator bench and changed its zero-slope
+rule, so one reviewer with no part in it was given the requirements, the plan and the change, and
+worked it at ss_hot and ff_cold with ngspice: slow-ramp runs at both corners at two time steps, the
+comparator deck at both corners and at three time steps at ff_cold, the faulted cell at every
+corner, and 150 Monte Carlo samples of the replica. The reviewer's findings led to a second form of
+the rule, which a second reviewer worked in the same way. The runs were kept outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - The Monte Carlo rows ran whole pattern benches. Sign-off's spec check ran 135 decks of
+       4254 processor-seconds, 1551 of them in 43 comparator runs of 36 s, although the offset rows
+       read only offset_mv. The CI took 61.6 minutes on 2 cores before the ripple bench, the 4x4
+       network and the extracted cell (the plan's review after the pixel and the read, finding 1).
+     - Blocks CI
+     - The comparator bench holds only the offset's reads: the three levels written and read in
+       eight windows, 164.7 us of simulated time against 381.7 us. The write-and-read pattern moved
+       to the read bench, which runs at the three corners only. CI prints each step's processor
+       time beside its wall time.
+     - The comparator bench against its whole bench (``tests/test_comparator.py``), and the
+       processor-seconds in the note "Read and conversion of dampix_cell"
+     - Yes for the comparator and read benches; the cds bench's split is still to come
+   * - The zero-slope rule 2 E(s/16) - E(s/4) assumes a lag that grows with the square root of the
+       slope. A second simulation at tt found s^0.517 and the rule 0.45 mV low (the plan's review
+       after the pixel and the read, finding 4).
+     - Wrong figure
+     - The exponent of the lag comes from the middle level's reads at s/4, s/16 and s/64, and every
+       level's zero-slope error from its reads at s/4 and s/16 with that exponent.
+     - Slow-ramp runs at every corner: the rule lies -0.083 mV (tt), +0.061 mV (ss_hot) and
+       -0.084 mV (ff_cold) from a fit over s/8 to s/256 (``tests/test_comparator.py``)
+     - Yes, on the schematic
+   * - Lean benches at 60 % of the spec check plus a ripple bench already pass the spec step's 3000
+       processor-seconds on the schematic, and with the extracted cell and the 4x4 network the spec
+       step reads 35 to 41 minutes on 2 cores (the plan's fifth round, finding 5).
+     - Blocks CI
+     - Each bench has an allowance on the extracted cell. The four replica stages that set ``vpl``
+       became one stage whose transistors are drawn with m=4, which the kit's mismatch model treats
+       as four copies. The comparator bench runs 43 times at about 19 s on the schematic, above its
+       10.7 s, because its eleven operations' switching events take about half its time points. The
+       read bench runs 3 times at about 25 s, above a twelfth of the 200 s that it shares.
+     - The processor-seconds in the note "Read and conversion of dampix_cell"
+     - In part; both benches stay above their allowances, and the cds and diffusion benches are
+       still to be made lean
+   * - With the first form of the rule (the exponent from s, s/4 and s/16, pooled over the three
+       levels), the rule read -0.157 mV at ss_hot against -0.776 mV from a fit over s/16 to s/1024
+       of a slow-ramp run, and the reference itself moved by 0.6 mV (ss_hot) and 0.7 mV (ff_cold)
+       with the fit's range. At both corners the exponent between neighbouring slopes falls to
+       about 0.44 at s/128 and to 0.26 to 0.31 at s/256, where a drift of the floating input bends
+       the points. At 20 ns the slow runs agree with 40 ns within 0.02 mV.
+     - Wrong figure
+     - The exponent comes from the slower slopes s/4, s/16 and s/64 of the middle level. The
+       reference is a fit over s/8 to s/256, where the drift stays small, and slow-ramp runs at the
+       three corners are recorded and held in the tests. Against that reference the first form
+       missed ss_hot by 0.34 mV and ff_cold by 0.27 mV.
+     - ``tests/test_comparator.py``, the recorded slow-ramp runs
+     - Yes
+   * - At ff_cold and a relative tolerance of 1e-4, the offset read 0.676 mV (10 ns), 0.703 mV
+       (20 ns) and 0.660 mV (40 ns) with the first form. At 20 ns the 0.9 V level alone moves by
+       0.13 mV to 0.15 mV.
+     - Minor
+     - The note states the spread at ff_cold as well as at tt. With the second form the 10 ns and
+       40 ns runs agree within 0.01 mV and 20 ns reads 0.05 mV above them.
+     - The runs of ``doc/read_studies.py steps`` in the note
+     - Yes
+   * - Both benches stay above their allowances (comparator 17.8 s against 10.7 s a run, read
+       28.9 s against 13 s), and the change did not say so. The cost of the tighter tolerance was
+       not measured.
+     - Minor
+     - The note gives both benches' processor-seconds per sign-off, and the tolerance's cost (about
+       30 % a run). At 1e-3 the offset read 0.2 mV low at ff_cold, so the tolerance stays.
+     - The note "Read and conversion of dampix_cell"
+     - Yes
+   * - With the second form, the comparator deck took 26.9 s at ff_cold and 23.6 s at ss_hot on a
+       shared machine, more than twice its 10.7 s, and the s/64 read alone is a third of its
+       simulated time. The revision stated no processor-seconds.
+     - Blocks CI
+     - The note gives the measured figures. A lone run takes 20.2 s at tt against 36.0 s for the
+       earlier bench. An exponent fixed per corner would drop the s/64 read, but the Monte Carlo
+       samples would then share tt's exponent, which moves by 0.006 (about 0.2 mV) between the corners.
+       An 80 ns step would save a sixth of the time, but the cell without auto-zero then stopped
+       on a time step too small at tt.
+     - The note "Read and conversion of dampix_cell"
+     - In part; the bench stays above its allowance
+   * - The reference is one of several fair fits. Every power fit that ends by s/256 lies within
+       0.15 mV of the rule, but their zero-slope errors spread by 0.15 mV, and a fit with a drift
+       term reads the rule 0.16 mV to 0.25 mV low at ff_cold.
+     - Wrong figure of at most 0.25 mV
+     - The note gives the band of fits and the drift fit beside the chosen reference.
+     - The note "Read and conversion of dampix_cell"
+     - Yes
+   * - The middle level's read at the conversion slope was said to check the fit, but nothing
+       bounds it. It reads +0.014 mV (tt), +0.249 mV (ss_hot) and -0.264 mV (ff_cold), and a 0.2 mV
+       error of the zero-slope error moves it by only about 0.21 mV.
+     - Minor
+     - The claim was dropped. The read gives the trip delay, and conversion_check_mv is printed
+       without a limit. The slow-ramp runs hold the rule.
+     - ``tests/test_comparator.py``
+     - Yes
+   * - No bench instantiates ``dampix_gain`` any more, so sign-off's rows of ``dampix_cell`` run a
+       wholly schematic cell, while the note still said that the stage was the extracted one. The
+       cause is still there: sign-off's cell file defines ``dampix_gain`` twice, once extracted and
+       once inside the schematic of ``dampix_cell``, and ngspice then refuses an instance parameter
+       such as m=4 on it ("Mismatch: 0 formal but 1 actual params"), which is why the replica is
+       drawn with flat transistors.
+     - Minor while the cell has no layout
+     - The note says which stage each run used. Once the cell is laid out, sign-off extracts all
+       of it and the question goes away.
+     - The note "Read and conversion of dampix_cell"
+     - Yes
+   * - The deck's description, the module's first line, a comment of the configuration and a test
+       name still described three slopes at every level.
+     - Minor
+     - Reworded.
+     - Review of the files
+     - Yes
+
+The reviewers found these sound. Every trip of the second form falls inside its window at
+ff_cold with an offset of 5 mV either way and the state's rise of 2.30 mV to 2.36 mV a read: the
+tightest read (the middle level at s/16) keeps 1.19 LSB, the others at least 1.36 LSB, and the low
+side at least 3.87 LSB. One stage with m=4 scatters as four copies do (sigma of V_Q 0.456 mV against
+0.435 mV over 150 samples, 0.850 mV for one copy), and the kit's width and length terms, which m
+does not divide, add at most about 0.07 mV. The parts moved to the read bench carry no mismatch into
+the offset, because each trip error is referred to its own read's node voltage. The three levels
+share the lag within 0.004 mV at ff_cold, so one level can set the exponent. The comparator bench's
+own zero-slope error of the middle level lies 0.087 mV below the reference at ff_cold and 0.069 mV
+above it at ss_hot. The cell without auto-zero reads -280.8 mV (tt), -295.5 mV (ss_hot) and
+-240.7 mV (ff_cold) with every read missing its window and the exponent held at 0.4, so it still
+fails comparator_offset_corners at every corner.

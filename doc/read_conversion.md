@@ -38,49 +38,120 @@ and it saturates at 0 and 255. The ramp's 16 LSB past white hold the lag of abou
 
 ## Comparator bench
 
-The bench (`benches/comparator.sp.j2`, `dampix measure comparator`) runs one cell. The stage's bias
-comes from kit-transistor mirrors on the cell's `avdd`, and `vpl` from four copies of the stage on
-the same bias lines, auto-zeroed and buffered by an ideal unity amplifier. `cmp` carries 50 fF. The
-follower stays off and the photodiodes in reset.
+The comparator bench (`benches/comparator.sp.j2`, `dampix measure comparator`) holds only what the
+offset rows read, because the Monte Carlo row runs it 40 times. It runs one cell. The stage's bias
+comes from kit-transistor mirrors on the cell's `avdd`, and `vpl` from one replica of the stage on
+the same bias lines, auto-zeroed and buffered by an ideal unity amplifier. Each transistor of the
+replica is drawn four times over (m=4). The kit draws threshold and mobility mismatch with a sigma
+over the root of m W L, so the replica scatters as the mean of the four stage copies of the earlier
+bench did, with a fourth of their devices. `cmp` carries 50 fF. The follower stays off and the
+photodiodes in reset.
 
-States are written by the cell's own CDS write with C's left plate on the ramp, which falls by the
-level over the CDS gain. The order is:
+Pixels 1, 2 and 3 are written by the cell's own CDS write at `vref` plus 0.1 V, 0.5 V and 0.9 V,
+with C's left plate on the ramp, which falls by the level over the CDS gain. Each level is then read
+in turn, slowest first, in windows at a sixteenth and a quarter of the conversion slope s. The
+middle level is also read at s/64, which gives the lag's exponent, and at s for the trip delay.
+Every read runs a window from 3 LSB below the written step to 1.3 times the expected lag (11 LSB
+over the root of the divisor) plus 3 LSB past it. The window holds a lag 30 % above tt's, an offset
+beyond the 5 mV limit and the state's rise over the earlier reads of its level (2.6 mV a read at
+ff_cold). The events before each trip are those of the earlier bench: auto-zero, the node to
+`vref`, the ramp's 8 LSB step and its jump to the window at 0.25 V/us at most. Pixel 4 stays on
+`vref`. The run simulates 164.7 us, against 381.7 us for the earlier bench.
+
+A read whose trip falls outside its window is read at the window's edge and counted in
+trip_misses, and so is a lag exponent outside 0.4 to 0.65 (below), which is then held at the nearer
+end. The intact cell may have none at any corner or in any sample (two stretch rows with their
+goals). A cell without auto-zero still prints an offset, which fails its row.
+
+| Figure | Definition |
+| --- | --- |
+| trip error E | ramp's rise from rest at the trip (`cmp` falling through half the supply) minus (V_node - `vref`) / G, with V_node taken with its plate on `vpl` just before the read |
+| lag_exponent | p = log4 r, with r = (E(s/4) - E(s/16)) / (E(s/16) - E(s/64)) of the middle level |
+| zero-slope error | E0 = E(s/16) - (E(s/4) - E(s/16)) / (r - 1) of each level |
+| offset_mv | value at `vref` of the line through the zero-slope errors of 0.1 V, 0.5 V and 0.9 V |
+| zero_gain_error_pct, zero_level_error_mv | that line's slope times 100, and the largest distance of a level from it |
+| trip_delay_ns | E(s) - E0 of the middle level over the slope |
+| conversion_check_mv | E(s) - E0 of the middle level less the fit's lag at s, (E(s/16) - E0) 16^p |
+| offset_square_root_mv | the offset by the earlier rule 2 E(s/16) - E(s/4), printed for comparison |
+| trip_misses | window reads that missed their trip, and exponents out of range |
+
+### Zero slope
+
+The lag of the stage's output grows as a power of the slope, E(s/d) = E0 + L d^-p, and the rule
+above solves this for E0 from s/4, s/16 and s/64. The earlier rule 2 E(s/16) - E(s/4) is the same
+solution at p = 0.5. The exponent is not quite constant, so it is taken from the slopes just below
+the ones that set E0. The fitted lag at s misses the read there by 0.014 mV at tt, -0.26 mV at
+ff_cold and +0.25 mV at ss_hot, because the exponent is lower at the fast end at those corners. A
+0.2 mV error of E0 moves this check by about as much, so it cannot hold the rule, and the bench
+prints it as conversion_check_mv without a limit. The slow-ramp runs hold the rule. We measured the lag with
+the slow-ramp study (`doc/read_studies.py`, deck "slow"), in which pixel 2 is written at 0.5 V
+before each read and read in a window at s/d. The recorded runs (`tests/cases/comparator/slow_*.out`,
+`signoff sim` on the schematic) give, in mV:
+
+| d | 1 | 2 | 4 | 8 | 16 | 32 | 64 | 128 | 256 | 512 | 1024 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 43.735 | 30.705 | 21.615 | 15.253 | 10.788 | 7.657 | 5.468 | 3.944 | 2.887 | 2.159 | 1.656 |
+| ss_hot | 42.404 | 29.451 | 20.467 | 14.214 | 9.837 | 6.767 | 4.613 | 3.098 | 2.020 | 1.226 | 0.587 |
+| ff_cold | 45.214 | 32.081 | 22.879 | 16.424 | 11.901 | 8.745 | 6.553 | 5.036 | 3.975 | 3.196 | 2.543 |
+
+At tt the exponent between neighbouring slopes is 0.520 from s to s/4, falls to 0.511 from s/4 to
+s/16 and rises to 0.538 from s/128 to s/512. At ss_hot and ff_cold it falls to about 0.44 from s/64
+to s/256 and to 0.26 to 0.31 beyond, where a slow drift of the floating input (about -0.8 uV/us
+referred to the ramp at ss_hot) bends the points. The same runs at a 20 ns step agree within
+0.02 mV. We take as reference a least-squares fit of E0 + L d^-p over s/8 to s/256:
+
+| Corner | Reference E0 (p) | This rule (p) | Difference | s, s/4, s/16 rule | 2 E(s/16) - E(s/4) |
+| --- | --- | --- | --- | --- | --- |
+| tt | +0.411 mV (0.517) | +0.329 mV (0.513) | -0.083 mV | +0.408 mV | -0.039 mV |
+| ss_hot | -0.496 mV (0.509) | -0.435 mV (0.512) | +0.061 mV | -0.157 mV | -0.793 mV |
+| ff_cold | +1.557 mV (0.524) | +1.473 mV (0.519) | -0.084 mV | +1.289 mV | +0.923 mV |
+
+The reference is one of several fair ones. In the second reviewer's fits every power fit over
+slower slopes that ends by s/256 lies within 0.15 mV of the rule (tt -0.145 mV and ss_hot
++0.131 mV over s/32 to s/256, ff_cold -0.125 mV over s/16 to s/128), while their zero-slope errors
+spread by 0.15 mV among themselves. A fit with a drift term reads 1.63 mV to 1.73 mV at ff_cold,
+0.16 mV to 0.25 mV above the rule, and a plain fit out to s/1024 takes the drift in (0.34 mV away
+at ss_hot). The rule through s,
+s/4 and s/16, the first form of this bench, missed ss_hot by 0.34 mV (see the design review), and the
+earlier rule misses every corner by 0.3 mV to 0.63 mV. The tests hold this rule within 0.2 mV of the
+reference at each corner, and the comparator bench's own zero-slope error of pixel 2 at tt
+(+0.330 mV) within 0.2 mV of the tt reference.
+
+### Against the whole bench
+
+The study deck "whole" puts the comparator bench's reads inside the read bench's pattern (the
+reference conversion, the four writes, each level's window reads followed by its whole conversion,
+the kick read and the over-range state) with the same cell and periphery, so that a mismatch sample
+draws alike in both. In the recorded runs (`signoff sim`, schematic):
+
+| Run | Comparator bench | Whole bench | Difference |
+| --- | --- | --- | --- |
+| tt | +0.224 mV | +0.239 mV | -0.015 mV |
+| sample 1 | +1.104 mV | +1.121 mV | -0.017 mV |
+| sample 2 | +0.142 mV | +0.150 mV | -0.009 mV |
+
+The tests hold the difference within 0.05 mV.
+
+## Read bench
+
+The read bench (`benches/read.sp.j2`, `dampix measure read`) is the write-and-read pattern test of
+the cell's four analog memories, and runs at the three corners only. It has the cell, periphery
+and settings of the comparator bench. The order is:
 
 1. a reference conversion of pixel 1 with its node on `vref`;
 2. writes of pixels 1 to 4 at `vref` plus 0.1 V, 0.5 V, 0.9 V and 1.0 V (white);
-3. each pixel read in turn at a sixteenth, a quarter and all of the conversion slope;
+3. each pixel converted in turn at the conversion slope over the whole ramp;
 4. a kick read of pixel 2;
 5. pixel 1 written again at `vref` + 1.2 V, the most that the clamp lets a node reach, and
    converted over the whole ramp.
 
-The slow ramps run only a window from 3 LSB below the written step to 8 LSB past the expected lag.
-Conversions at the conversion slope run the whole ramp, so that the input spends the time of a real
-conversion away from V_Q. The deck integrates with Gear's method at a 40 ns maximum step, because
-the trapezoidal rule rang on the state node by about 2 mV from step to step while the stage drove
-it through the node switch. Against a 5 ns step at tt, the figures moved by 0.07 mV (offset),
-0.03 mV (level error), 0.03 % (gain error), 7 ns (trip delay), 0.05 mV (kickback) and 0.003 LSB
-(white margin). A 60 ns step would save a fifth of the time, but ngspice stopped on a time step too
-small in the over-range write of 16 of 40 mismatch samples and at ff_cold. Before the settings
-below, a run took about 38 s on one thread of this machine, and 233 s at the 5 ns step.
-
-Two settings of the bench serve a cell whose auto-zero never closes (see "A cell without auto-zero"
-below). The transient starts with the stage input at the specified auto-zero level of 0.70 V (an
-`.ic`), and outside its measured rises the ramp rises at 0.25 V/us at most, so the jump to a window
-takes at least 400 ns and a write's return to rest at least 200 ns. The run grows from 348.8 us to
-381.7 us of simulated time, and sign-off's deck at tt from 43.3 to 45.4 processor-seconds (two runs
-side by side on an idle machine of this kind, 8 cores). The intact cell has its auto-zero closed at
-the start, its input settles within 1 uV of its own level 0.42 us to 0.44 us later (ss_hot and
-ff_cold), and it trips only on the measured rises, so neither setting moves its offset or level
-error beyond the step's spread (figures below).
+Conversions run the whole ramp, so that the input spends the time of a real conversion away from
+V_Q, and a read or a write that disturbs a neighbour shows as a level error.
 
 | Figure | Definition |
 | --- | --- |
-| trip error | ramp's rise from rest at the trip (`cmp` falling through half the supply) minus (V_node - `vref`) / G, with V_node taken with its plate on `vpl` just before the read |
-| zero-slope error | 2 E(s/16) - E(s/4) of each level |
-| offset_mv | value at `vref` of the line through the zero-slope errors of 0.1 V, 0.5 V and 0.9 V |
-| read_gain_error_pct | slope of the line through the conversion-slope errors of the same levels, times 100 |
+| read_gain_error_pct | slope of the line through the conversion-slope errors of 0.1 V, 0.5 V and 0.9 V, times 100 |
 | level_error_mv | largest distance of the four levels (white included) from that line |
-| trip_delay_ns | conversion-slope error less zero-slope error, over the slope, largest over the levels |
 | white_margin_lsb | ramp left after white trips at the conversion slope |
 | kickback_mv | input's step while `cmp` falls from three quarters of the supply to the bottom of its swing, less the ramp's share over the same time, in a read of its own (below) |
 | input_low_v, input_high_v | stage input's range over every read |
@@ -92,11 +163,10 @@ error beyond the step's spread (figures below).
 The kick read converts the 0.5 V state once more at a sixteenth of the conversion slope, with its
 ramp stopped 5 LSB past the written step and held for 10 us while the output falls to the bottom of
 its swing. Most of the kick comes at the bottom, when the NMOS cascode leaves saturation and pulls
-the input device's drain down through its gate-drain capacitance. In a run of the bench at tt with
-the ramp held flat 3 LSB past the trip, the input fell 0.08 mV as `cmp` went from 1.73 V to
-0.52 V, and 1.3 mV more as it went on to 0.17 V. The
-ramp's share is taken with its share b measured before the output starts to fall, so only the
-part of the ramp before the hold enters.
+the input device's drain down through its gate-drain capacitance. In a run of the earlier bench at
+tt with the ramp held flat 3 LSB past the trip, the input fell 0.08 mV as `cmp` went from 1.73 V to
+0.52 V, and 1.3 mV more as it went on to 0.17 V. The ramp's share is taken with its share b measured
+before the output starts to fall, so only the part of the ramp before the hold enters.
 
 A conversion that does not trip while its ramp rises is read at the start of its ramp (when the
 output was already low there) or at its end, as a saturated count would read it, and counts in
@@ -105,51 +175,53 @@ rule only gives a broken comparator a figure that fails its row rather than no f
 
 The gain and level figures come from the whole conversions, because a leak on the input grows with
 the time that the input spends below V_Q, which only a whole ramp gives. The lag at the conversion
-slope is nearly the same at every level (43.44 mV to 43.48 mV at tt), so it cancels from the line's
-slope and distances. A 100 GOhm path from the input to `cmp` at ss_hot moved read_gain_error_pct from
--0.082 % to -0.331 % and offset_mv from -0.46 mV to -1.37 mV, while the zero-slope line alone read
--0.054 %.
+slope changes little with the level (43.44 mV to 43.56 mV at tt), so it nearly cancels from the
+line's slope and distances. With the earlier bench, a 100 GOhm path from the input to `cmp` at
+ss_hot moved read_gain_error_pct from -0.082 % to -0.331 % and offset_mv from -0.46 mV to
+-1.37 mV, while the zero-slope line alone read -0.054 %.
 
 `trip_delay_ns` is held in a test against sqrt(2 C_L dV / (g_m b s)) at tt: 50 fF, the output's
-rail less half the supply (1.44 V), g_m of 10.85 uS from the sizing's gm/ID and b from the bench
-(0.321) give 1029 ns against 1116 ns in the recorded run of the bench
-(`tests/cases/comparator/comparator_tt.out`, written by the bench at tt with the kit's models).
+rail less half the supply (1.44 V), g_m of 10.85 uS from the sizing's gm/ID and b from the read
+bench (0.320) give 1029 ns against 1109 ns in the recorded run of the comparator bench.
 
-## Results on the schematic
+## Time step and tolerance
 
-The bench has changed since these runs, for a cell without auto-zero, and the section of that name
-below gives how far each figure moved. From sign-off's runs of the comparator bench in the CI run of the commit "Read and conversion through the auto-zeroed stage, with the comparator bench":
+Both benches integrate with Gear's method at a 40 ns maximum step and print step, with a relative
+tolerance of 1e-4. The trapezoidal rule rang on the state node by about 2 mV from step to step while
+the stage drove it through the node switch. At ngspice's default tolerance of 1e-3 the trip errors
+of a level moved by 0.2 mV between time steps, and at ff_cold the offset read 0.2 mV below its value
+at 1e-4 at every step. At 1e-4 the window reads agree within 0.02 mV from 10 ns to 40 ns, except
+one level at 20 ns (below). The tolerance costs about 30 % more time per run. Runs of
+`doc/read_studies.py steps`, six at once while other runs shared the machine (8 cores), so only
+the ratios of the times mean much:
 
-| Figure | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| offset_mv | +0.001 | -0.340 | +0.353 |
-| level_error_mv | 0.023 | 0.052 | 0.055 |
-| read_gain_error_pct | -0.000 | -0.081 | +0.077 |
-| trip_delay_ns | 1108 | 1088 | 1124 |
-| white_margin_lsb | 4.44 | 5.08 | 3.44 |
-| white_count | 256.5 | 256.1 | 257.2 |
-| kickback_mv | -1.54 | -1.69 | -1.15 |
-| input_low_v | 0.246 | 0.236 | 0.257 |
-| input_high_v | 0.954 | 0.973 | 0.930 |
-| neighbour_mv | -0.008 | 0.117 | 0.030 |
-| read_change_mv | 1.74 | 1.13 | 2.56 |
-| overrange_change_mv | 0.35 | -0.12 | 1.01 |
-| read_misses | 0 | 0 | 0 |
+| Step, tolerance | offset_mv tt | ff_cold | lag_exponent tt | ff_cold | conversion_check_mv tt | ff_cold | run at tt |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 10 ns, 1e-4 | +0.241 | +0.908 | 0.5132 | 0.5190 | +0.010 | -0.256 | 57.6 s |
+| 20 ns, 1e-4 | +0.236 | +0.948 | 0.5132 | 0.5191 | +0.005 | -0.269 | 36.7 s |
+| 40 ns, 1e-4 | +0.224 | +0.899 | 0.5126 | 0.5187 | +0.014 | -0.264 | 28.2 s |
+| 80 ns, 1e-4 | +0.215 | +0.891 | 0.5120 | 0.5182 | -0.011 | -0.267 | 23.8 s |
+| 20 ns, 1e-3 | +0.249 | +0.702 | 0.5139 | 0.5194 | -0.021 | -0.280 | 32.6 s |
+| 40 ns, 1e-3 | +0.239 | +0.700 | 0.5127 | 0.5185 | +0.002 | -0.252 | 21.6 s |
 
-Over the 40 mismatch samples of the comparator_offset row at tt, offset_mv ranges from -2.52 mV to
-+2.49 mV with a mean of -0.30 mV and a sigma of 1.05 mV, so -3.46 mV to +2.86 mV at 3 sigma against
-5 mV. The sigma is above the 0.89 mV that the sizing predicts for the stage against its replica.
-That prediction leaves out the mismatch of the cell's switches and capacitors, which the read
-carries.
+At 20 ns and ff_cold the 0.9 V level alone reads 0.14 mV lower at both of its slopes, which moves the
+offset by 0.04 mV. The 10 ns and 40 ns runs agree, so we read it as an outlier of that step. At tt
+the read bench gave:
 
-The over-range state never trips, reads back within 1.01 mV and takes the input no lower than
-0.236 V. White counts 256 to 257 and saturates at 255.
+| Step, tolerance | level_error_mv | white_margin_lsb | kickback_mv | read_change_mv | read run |
+| --- | --- | --- | --- | --- | --- |
+| 10 ns, 1e-4 | 0.005 | 4.693 | -2.109 | 1.440 | 66.4 s |
+| 20 ns, 1e-4 | 0.011 | 4.752 | -2.122 | 1.393 | 32.5 s |
+| 40 ns, 1e-4 | 0.010 | 4.743 | -2.124 | 1.299 | 22.8 s |
+| 80 ns, 1e-4 | 0.011 | 4.739 | -2.123 | 1.228 | 20.0 s |
+| 20 ns, 1e-3 | 0.009 | 4.718 | -2.108 | 1.630 | 29.3 s |
+| 40 ns, 1e-3 | 0.032 | 4.764 | -2.101 | 1.508 | 19.7 s |
 
-## Open points
-
-- Each read moves its state by 1.1 mV to 2.5 mV, against the plan's 0.4 mV. Auto-zero leaves 0.4 mV
-  to 0.6 mV on the input, and the restore puts that charge on C_F, where it is about three times
-  larger. The ripple bench's six reads will show the sum; the pending list holds the case.
+The offset at 40 ns lies within 0.02 mV of the 10 ns run at both corners, and 80 ns would save about
+a sixth of the time for 0.01 mV to 0.03 mV. We keep 40 ns, because at 60 ns the earlier bench
+stopped on a time step too small in 16 of 40 mismatch samples. Each read's change of its state
+after a whole conversion still spreads by 0.2 mV between steps at 1e-4 (and at 1e-5), so
+read_change_mv is good to about 0.2 mV.
 
 ## A cell without auto-zero
 
@@ -157,8 +229,9 @@ The fault autozero_removed takes both halves of the auto-zero switch out of the 
 stage input keeps whatever charge the last operation left on it, and the row
 comparator_offset_corners must catch it. In sign-off's fault run on the commit "Pending rows of the
 read name the runs that their figures come from", the run at ff_cold stopped at 178.847 us on a time
-step too small. Sign-off simulates the cell's schematic with the extracted `dampix_gain`, because
-that cell has a layout. Runs of `signoff sim --schematic` with the fault's schematic stopped in two
+step too small. Sign-off then simulated the cell's schematic with the extracted `dampix_gain`,
+which the bench's four replica stages pulled in and whose first definition in sign-off's cell file
+also replaced the cell's own stage. Runs of `signoff sim --schematic` with the fault's schematic stopped in two
 ways:
 
 - At the operating point. The input has no DC path, and at ff_cold the operating point ended with
