@@ -161,10 +161,8 @@ READ_FIGURES = ("level_error_mv", "read_gain_error_pct", "white_margin_lsb", "wh
 def measure_comparator(text, spec_path):
     from dampix import comparator
 
-    try:
-        found = comparator.measure(text, render.specification.load(spec_path))
-    except (comparator.ComparatorError, render.specification.SpecError) as error:
-        print(f"measure: FAIL: {error}")
+    found = _measured(comparator.measure, text, spec_path)
+    if found is None:
         return 1
     for pixel, error in found["zero_slope_mv"].items():
         slopes = ", ".join(f"{value:.4f} mV at s/{divisor}" for divisor, value in found["errors_mv"][pixel].items())
@@ -173,27 +171,36 @@ def measure_comparator(text, spec_path):
     print(f"* the lag grows as the slope to the power {found['lag_exponent']:.4f} from s/4 to s/64; "
           "conversion_check_mv is the lag at the conversion slope less the fitted lag there; offset_square_root_mv is the "
           "offset line's intercept by the rule 2 E(s/16) - E(s/4), for comparison")
-    for miss in found["misses"]:
-        print(f"* miss: {miss}")
-    for name in COMPARATOR_FIGURES:
-        print(f"{name} = {found[name]:.6g}")
-    return 0
+    return _print_figures(found, COMPARATOR_FIGURES)
 
 
 def measure_read(text, spec_path):
-    from dampix import comparator, read
+    from dampix import read
 
-    try:
-        found = read.measure(text, render.specification.load(spec_path))
-    except (comparator.ComparatorError, render.specification.SpecError) as error:
-        print(f"measure: FAIL: {error}")
+    found = _measured(read.measure, text, spec_path)
+    if found is None:
         return 1
     for pixel, error in found["conversion_mv"].items():
         print(f"* pixel {pixel}: node {found['nodes_v'][pixel]:.4f} V above vref, trip error {error:.4f} mV at the "
               "conversion slope")
+    return _print_figures(found, READ_FIGURES)
+
+
+def _measured(measure_output, text, spec_path):
+    """The figures of a read bench's output, or None after printing why there are none."""
+    from dampix import comparator
+
+    try:
+        return measure_output(text, render.specification.load(spec_path))
+    except (comparator.ComparatorError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return None
+
+
+def _print_figures(found, names):
     for miss in found["misses"]:
         print(f"* miss: {miss}")
-    for name in READ_FIGURES:
+    for name in names:
         if found[name] is None:
             print(f"* {name} not measured: see the misses above")
         else:

@@ -761,9 +761,9 @@ the rule, which a second reviewer worked in the same way. The runs were kept out
      - Blocks CI
      - Each bench has an allowance on the extracted cell. The four replica stages that set ``vpl``
        became one stage whose transistors are drawn with m=4, which the kit's mismatch model treats
-       as four copies. The comparator bench runs 43 times at about 19 s on the schematic, above its
-       10.7 s, because its eleven operations' switching events take about half its time points. The
-       read bench runs 3 times at about 25 s, above a twelfth of the 200 s that it shares.
+       as four copies. The comparator bench runs 43 times at 20.2 s a run on the schematic, above
+       its 10.7 s, because its eleven operations' switching events take about half its time points.
+       The read bench runs 3 times at 19.9 s, above the 13 s a run of the 200 s that it shares.
      - The processor-seconds in the note "Read and conversion of dampix_cell"
      - In part; both benches stay above their allowances, and the cds and diffusion benches are
        still to be made lean

@@ -223,6 +223,90 @@ stopped on a time step too small in 16 of 40 mismatch samples. Each read's chang
 after a whole conversion still spreads by 0.2 mV between steps at 1e-4 (and at 1e-5), so
 read_change_mv is good to about 0.2 mV.
 
+## Results on the schematic
+
+From sign-off's runs in the clean-clone CI run of the commit "Read note and design review: the lean
+comparator bench, the read bench, the zero-slope rule against slow ramps at every corner, the time
+step and tolerance, and the two reviews of the change". Sign-off now simulates the cell's own
+schematic stage (see "A cell without auto-zero" for the runs before, which took the extracted one).
+
+| Comparator bench | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| offset_mv | +0.224 | -0.142 | +0.899 |
+| offset_square_root_mv (earlier rule) | -0.145 | -0.509 | +0.352 |
+| lag_exponent | 0.5126 | 0.5128 | 0.5187 |
+| trip_delay_ns | 1109 | 1095 | 1118 |
+| conversion_check_mv | +0.014 | +0.249 | -0.264 |
+| zero_gain_error_pct | +0.021 | -0.056 | +0.113 |
+| zero_level_error_mv | 0.001 | 0.005 | 0.001 |
+| trip_misses | 0 | 0 | 0 |
+
+| Read bench | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| level_error_mv | 0.010 | 0.046 | 0.027 |
+| read_gain_error_pct | +0.013 | -0.081 | +0.100 |
+| white_margin_lsb | 4.74 | 5.18 | 4.17 |
+| white_count | 256.1 | 256.0 | 256.4 |
+| kickback_mv | -2.12 | -2.15 | -1.89 |
+| input_low_v | 0.241 | 0.231 | 0.251 |
+| input_high_v | 0.957 | 0.976 | 0.933 |
+| neighbour_mv | -0.004 | 0.081 | 0.021 |
+| read_change_mv | 1.30 | 0.77 | 2.09 |
+| overrange_change_mv | 0.38 | -0.23 | 1.29 |
+| read_misses | 0 | 0 | 0 |
+
+Over the 40 mismatch samples of the comparator_offset row at tt, offset_mv ranges from -2.36 mV to
++2.49 mV with a mean of +0.11 mV and a sigma of 0.97 mV, so -2.81 mV to +3.03 mV at 3 sigma against
+5 mV. The lag's exponent stays within 0.508 to 0.513 and trip_misses at 0 in every sample. The
+earlier rule on the same samples reads a mean of -0.26 mV.
+
+Each row's worst figure before this change (the clean-clone CI run of the commit "autozero_removed
+leaves the pending list: the faulted cell's comparator runs finish at every corner") and after:
+
+| Row | Before | After |
+| --- | --- | --- |
+| comparator_offset (3 sigma of 40 samples) | -3.46 mV | +3.03 mV |
+| comparator_offset_corners | +0.37 mV (ff_cold) | +0.90 mV (ff_cold) |
+| white_margin (stretch) | 3.46 LSB (ff_cold) | 4.17 LSB (ff_cold) |
+| level_error (stretch) | 0.054 mV (ff_cold) | 0.046 mV (ss_hot) |
+| read_input_low (stretch) | 0.236 V (ss_hot) | 0.231 V (ss_hot) |
+| read_input_high (stretch) | 0.973 V (ss_hot) | 0.976 V (ss_hot) |
+| read_misses (stretch) | 0 | 0 |
+
+The offsets moved up by about 0.4 mV, the error of the earlier rule. The white state gained margin
+because the read bench converts it before any other read of it, where the earlier bench read it
+twice first and each read raised it. The over-range state never trips, reads back within 1.29 mV
+and takes the input no lower than 0.231 V.
+
+## Open points
+
+- Each read moves its state by 0.77 mV to 2.09 mV, against the plan's 0.4 mV. Auto-zero leaves
+  0.4 mV to 0.6 mV on the input, and the restore puts that charge on C_F, where it is about three
+  times larger. The ripple bench's six reads will show the sum; the pending list holds the case.
+- The comparator and read benches stay above their processor-time allowances (below).
+
+## Processor time
+
+The comparator bench runs 43 times a sign-off (three corners and 40 samples) and the read bench 3
+times. Lone runs at tt of each deck with the kit's models, on this machine (8 cores, with one other
+job on two of them), measured with `/usr/bin/time`:
+
+| Bench | Simulated | One run | Runs a sign-off | A sign-off | Allowance |
+| --- | --- | --- | --- | --- | --- |
+| comparator before | 381.7 us | 36.0 s | 43 | 1549 s | |
+| comparator | 164.7 us | 20.2 s | 43 | 869 s | 10.7 s a run, 600 s on the extracted cell |
+| read | 224.8 us | 19.9 s | 3 | 60 s | a share of 200 s with the pixel, noise and gain benches |
+
+Both benches stay above their allowances. In the first form of the comparator bench (three levels
+at s, s/4 and s/16, 123.7 us), 3000 of its 6100 time points came from the switching events of its
+twelve operations (the writes, auto-zero, the node to `vref`, the ramp's step and the restore), each
+read adding about 300 points beyond its quiet stretches. The s/64 read of the second form is a
+third of its simulated time, and the tolerance of 1e-4 costs about 30 %. An 80 ns step would save a
+sixth, but the cell without auto-zero then stopped on a time step too small at tt. An exponent
+fixed per corner would save the s/64 read, but the Monte Carlo samples would then share tt's, and
+the exponent moves by 0.006 (about 0.2 mV of offset) between the corners. The read bench's five
+whole conversions are 140 us of its 225 us, which the pattern test needs.
+
 ## A cell without auto-zero
 
 The fault autozero_removed takes both halves of the auto-zero switch out of the schematic, so the
@@ -293,3 +377,12 @@ sample: mean -0.296 mV and sigma 1.053 mV before, -0.296 mV and 1.054 mV after. 
 runs at 0.5 V/us (see "A cell without auto-zero" in the design review) the windowed trips moved
 most, because after the longer jump the output starts its window lower and closer to settled, and
 the white state's own windowed reads disturbed it less before its whole read.
+
+With the lean comparator bench the fault still fails its row at every corner: -280.8 mV (tt),
+-295.5 mV (ss_hot) and -240.7 mV (ff_cold) in sign-off's faults check of the CI run named under
+"Results on the schematic", which simulates the cell's own schematic stage. Every one of its eight
+reads trips before its window and is read at the window's start, and the lag's exponent is held at
+0.4, so each run counts 9 trip misses. The figure comes from the extrapolation of those window
+starts and moved by up to about 100 mV from the earlier bench, but the verdict does not depend on it. With
+an 80 ns maximum step the same cell stopped on a time step too small at tt (at 134.2 us), so the
+bench keeps 40 ns.
