@@ -83,9 +83,10 @@ solution at p = 0.5. The exponent is not quite constant, so it is taken from the
 the ones that set E0. The fitted lag at s misses the read there by 0.014 mV at tt, -0.26 mV at
 ff_cold and +0.25 mV at ss_hot, because the exponent is lower at the fast end at those corners. A
 0.2 mV error of E0 moves this check by about as much, so it cannot hold the rule, and the bench
-prints it as conversion_check_mv without a limit. The slow-ramp runs hold the rule. We measured the lag with
-the slow-ramp study (`doc/read_studies.py`, deck "slow"), in which pixel 2 is written at 0.5 V
-before each read and read in a window at s/d. The recorded runs (`tests/cases/comparator/slow_*.out`,
+prints it as conversion_check_mv without a limit. The slow-ramp runs hold the rule instead.
+
+We measured the lag with the slow-ramp study (`doc/read_studies.py`, deck "slow"), in which pixel 2
+is written at 0.5 V before each read and read in a window at s/d. The recorded runs (`tests/cases/comparator/slow_*.out`,
 `signoff sim` on the schematic) give, in mV:
 
 | d | 1 | 2 | 4 | 8 | 16 | 32 | 64 | 128 | 256 | 512 | 1024 |
@@ -97,8 +98,8 @@ before each read and read in a window at s/d. The recorded runs (`tests/cases/co
 At tt the exponent between neighbouring slopes is 0.520 from s to s/4, falls to 0.511 from s/4 to
 s/16 and rises to 0.538 from s/128 to s/512. At ss_hot and ff_cold it falls to about 0.44 from s/64
 to s/256 and to 0.26 to 0.31 beyond, where a slow drift of the floating input (about -0.8 uV/us
-referred to the ramp at ss_hot) bends the points. The same runs at a 20 ns step agree within
-0.02 mV. We take as reference a least-squares fit of E0 + L d^-p over s/8 to s/256:
+referred to the ramp at ss_hot) bends the points. The reviewer's runs of the same decks at a 20 ns
+step agree within 0.02 mV. We take as reference a least-squares fit of E0 + L d^-p over s/8 to s/256:
 
 | Corner | Reference E0 (p) | This rule (p) | Difference | s, s/4, s/16 rule | 2 E(s/16) - E(s/4) |
 | --- | --- | --- | --- | --- | --- |
@@ -111,9 +112,8 @@ slower slopes that ends by s/256 lies within 0.15 mV of the rule (tt -0.145 mV a
 +0.131 mV over s/32 to s/256, ff_cold -0.125 mV over s/16 to s/128), while their zero-slope errors
 spread by 0.15 mV among themselves. A fit with a drift term reads 1.63 mV to 1.73 mV at ff_cold,
 0.16 mV to 0.25 mV above the rule, and a plain fit out to s/1024 takes the drift in (0.34 mV away
-at ss_hot). The rule through s,
-s/4 and s/16, the first form of this bench, missed ss_hot by 0.34 mV (see the design review), and the
-earlier rule misses every corner by 0.3 mV to 0.63 mV. The tests hold this rule within 0.2 mV of the
+at ss_hot). The rule through s, s/4 and s/16, the first form of this bench, missed ss_hot by
+0.34 mV (see the design review), and the earlier rule misses every corner by 0.3 mV to 0.63 mV. The tests hold this rule within 0.2 mV of the
 reference at each corner, and the comparator bench's own zero-slope error of pixel 2 at tt
 (+0.330 mV) within 0.2 mV of the tt reference.
 
@@ -306,6 +306,25 @@ sixth, but the cell without auto-zero then stopped on a time step too small at t
 fixed per corner would save the s/64 read, but the Monte Carlo samples would then share tt's, and
 the exponent moves by 0.006 (about 0.2 mV of offset) between the corners. The read bench's five
 whole conversions are 140 us of its 225 us, which the pattern test needs.
+
+The whole CI on a clean clone with an empty HOME, in the run of the commit "Pending rows and the
+read note give the lean benches' figures from their clean-clone CI run; the measure commands of
+both read benches share their printing", against the landed run before this change that the plan's
+review measured:
+
+| CI step | Before, 2 cores | After, 2 cores (`taskset -c 0,1`) | After, 8 cores |
+| --- | --- | --- | --- |
+| install | 49 s | 45 s | 42 s |
+| tests | 215 s | 199 s (298 processor-seconds) | 135 s (244) |
+| build | 275 s | 316 s (526) | 144 s (441) |
+| predictions | 148 s | 121 s (241) | 46 s (223) |
+| sign-off's spec check | 2271 s | 1915 s | 660 s |
+| sign-off's faults | 738 s | 501 s | 175 s |
+| in all | 3698 s (61.6 minutes) | 3098 s (51.6 minutes), 5897 processor-seconds | 1203 s, 6048 processor-seconds |
+
+The 8-core run was of the commit before (same benches). Under eight runs at once each ngspice run
+takes longer than alone (the comparator's 43 runs summed 1373 s, 31.9 s a run), so its processor
+time is higher than the 2-core run's.
 
 ## A cell without auto-zero
 
