@@ -352,6 +352,10 @@ def trip_errors(printed, timing, gain, vref):
     (ns)}, [misses]) of every read that should trip. A read that does not trip while its ramp rises
     is read at the start or the end of that rise, as a saturated count would read it, and counted as
     a miss."""
+    gain = values.real("gain", gain, ComparatorError)
+    vref = values.real("vref", vref, ComparatorError)
+    if not gain > 0:
+        raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
     errors, rises, trips, misses = {}, {}, {}, []
     for op in timing["operations"]:
         i = op["index"]
@@ -426,10 +430,6 @@ def zero_slope(errors, exponent):
 def offset_figures(text, timing, ramp, gain, vref):
     """The comparator bench's figures: the zero-slope trip error of each level, the offset line
     through them, the lag's exponent, and the lag at the conversion slope with the fit's there."""
-    gain = values.real("gain", gain, ComparatorError)
-    vref = values.real("vref", vref, ComparatorError)
-    if not gain > 0:
-        raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
     printed = read_values(text, timing)
     errors, _, _, misses = trip_errors(printed, timing, gain, vref)
     reads = {}

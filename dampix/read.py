@@ -2,17 +2,12 @@
 
 import math
 
-from dampix import values
-from dampix.comparator import (KICK_PIXEL, LEVELS, WHITE_PIXEL, ComparatorError, largest, line_fit, pattern_operations,
+from dampix.comparator import (LEVELS, WHITE_PIXEL, ComparatorError, largest, line_fit, pattern_operations,
                                read_values, schedule_of, trip_errors)
 
 
 def figures(text, timing, ramp, gain, vref):
     """The read bench's figures from what ngspice printed."""
-    gain = values.real("gain", gain, ComparatorError)
-    vref = values.real("vref", vref, ComparatorError)
-    if not gain > 0:
-        raise ComparatorError(f"the CDS gain must be positive, got {gain:g}")
     printed = read_values(text, timing)
     ops = timing["operations"]
     errors, rises, trips, misses = trip_errors(printed, timing, gain, vref)

@@ -515,3 +515,10 @@ def test_pwl_keeps_half_nanosecond_edges_past_100_us():
 
     text = diffusion.pwl([(150000.0, 160000.0)], "{vdd}")
     assert "150000.5n" in text and "159999.5n" in text
+
+
+def test_figures_refuse_a_bad_gain_or_reference():
+    text = bench_output()
+    for gain, vref in ((0.0, VREF), (-1.0, VREF), (GAIN, "0.5"), (GAIN, float("nan"))):
+        with pytest.raises(comparator.ComparatorError):
+            comparator.offset_figures(text, TIMING, RAMP, gain, vref)

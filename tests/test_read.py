@@ -193,3 +193,10 @@ def test_deck_measures_every_operation_of_the_pattern(deck):
             assert f"c_{op['index']}_trip" in names
     assert re.findall(r"(?m)^\.ic (.*)$", deck) == ["v(xdut.in)=0.7"]
     assert re.findall(r"(?m)^\.option (.*)$", deck) == [f"method=gear reltol={render.READ_RELTOL:g}"]
+
+
+def test_figures_refuse_a_bad_gain_or_reference():
+    text = output()
+    for gain, vref in ((0.0, VREF), (GAIN, "0.5")):
+        with pytest.raises(comparator.ComparatorError):
+            read.figures(text, TIMING, RAMP, gain, vref)
