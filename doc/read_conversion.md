@@ -1,13 +1,13 @@
 # Read and conversion of dampix_cell
 
 The gain stage that writes a state by CDS also converts it. For a read, the stage is auto-zeroed
-with the pixel's plate on its input, and then the node goes to `vref`. The charge
-C_F (V_node - `vref`) moves onto the floating input, which falls below its auto-zero level V_Q.
-C's left plate sits on the global ramp, which brings the input back to V_Q when it has risen by
-(C_F / C) (V_node - `vref`) from rest. There the output `cmp` falls and the bottom tier stops its
-count. The conversion gain C_F / C is the inverse of the CDS gain, so a state written by CDS converts
-its follower drop with unity gain whatever C, C_F and V_Q are. After the ramp, the node goes to the
-stage output until the input is back at V_Q, which puts the charge back on C_F.
+with the pixel's plate on its input, and then the node goes to `vref`. The charge C_F (V_node -
+`vref`) moves onto the floating input, which falls below its auto-zero level V_Q. C's left plate
+sits on the global ramp, which brings the input back to V_Q when it has risen by (C_F / C) (V_node -
+`vref`) from rest. There the output `cmp` falls and the bottom tier stops its count. The conversion
+gain C_F / C is the inverse of the CDS gain, so a state written by CDS converts its follower drop
+with unity gain whatever C, C_F and V_Q are. After the ramp, the node goes to the stage output until
+the input is back at V_Q, which puts the charge back on C_F.
 
 No switch was added for the read. It uses the auto-zero transmission gate (with dummies of half
 width on both halves), the node's switches to `vref` and to the stage output (a transmission gate
@@ -54,9 +54,10 @@ middle level is also read at s/64, which gives the lag's exponent, and at s for 
 Every read runs a window from 3 LSB below the written step to 1.3 times the expected lag (11 LSB
 over the root of the divisor) plus 3 LSB past it. The window holds a lag 30 % above tt's, an offset
 beyond the 5 mV limit and the state's rise over the earlier reads of its level (2.6 mV a read at
-ff_cold). The events before each trip are those of the earlier bench: auto-zero, the node to
-`vref`, the ramp's 8 LSB step and its jump to the window at 0.25 V/us at most. Pixel 4 stays on
-`vref`. The run simulates 164.7 us, against 381.7 us for the earlier bench.
+ff_cold in the earlier bench's CI run of the commit "Read and conversion through the auto-zeroed
+stage, with the comparator bench"). The events before each trip are those of the earlier bench:
+auto-zero, the node to `vref`, the ramp's 8 LSB step and its jump to the window at 0.25 V/us at
+most. Pixel 4 stays on `vref`. The run simulates 164.7 us, against 381.7 us for the earlier bench.
 
 A read whose trip falls outside its window is read at the window's edge and counted in
 trip_misses, and so is a lag exponent outside 0.4 to 0.65 (below), which is then held at the nearer
@@ -81,13 +82,14 @@ The lag of the stage's output grows as a power of the slope, E(s/d) = E0 + L d^-
 above solves this for E0 from s/4, s/16 and s/64. The earlier rule 2 E(s/16) - E(s/4) is the same
 solution at p = 0.5. The exponent is not quite constant, so it is taken from the slopes just below
 the ones that set E0. The fitted lag at s misses the read there by 0.014 mV at tt, -0.26 mV at
-ff_cold and +0.25 mV at ss_hot, because the exponent is lower at the fast end at those corners. A
-0.2 mV error of E0 moves this check by about as much, so it cannot hold the rule, and the bench
-prints it as conversion_check_mv without a limit. The slow-ramp runs hold the rule instead.
+ff_cold and +0.25 mV at ss_hot (the CI run named under "Results on the schematic"), because the
+exponent is lower at the fast end at those corners. A 0.2 mV error of E0 moves this check by about
+as much, so it cannot hold the rule, and the bench prints it as conversion_check_mv without a limit.
+The slow-ramp runs hold the rule instead.
 
 We measured the lag with the slow-ramp study (`doc/read_studies.py`, deck "slow"), in which pixel 2
-is written at 0.5 V before each read and read in a window at s/d. The recorded runs (`tests/cases/comparator/slow_*.out`,
-`signoff sim` on the schematic) give, in mV:
+is written at 0.5 V before each read and read in a window at s/d. The recorded runs
+(`tests/cases/comparator/slow_*.out`, `signoff sim` on the schematic) give, in mV:
 
 | d | 1 | 2 | 4 | 8 | 16 | 32 | 64 | 128 | 256 | 512 | 1024 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -99,7 +101,8 @@ At tt the exponent between neighbouring slopes is 0.520 from s to s/4, falls to 
 s/16 and rises to 0.538 from s/128 to s/512. At ss_hot and ff_cold it falls to about 0.44 from s/64
 to s/256 and to 0.26 to 0.31 beyond, where a slow drift of the floating input (about -0.8 uV/us
 referred to the ramp at ss_hot) bends the points. The reviewer's runs of the same decks at a 20 ns
-step agree within 0.02 mV. We take as reference a least-squares fit of E0 + L d^-p over s/8 to s/256:
+step agree within 0.02 mV. We take as reference a least-squares fit of E0 + L d^-p over s/8 to
+s/256:
 
 | Corner | Reference E0 (p) | This rule (p) | Difference | s, s/4, s/16 rule | 2 E(s/16) - E(s/4) |
 | --- | --- | --- | --- | --- | --- |
@@ -107,15 +110,15 @@ step agree within 0.02 mV. We take as reference a least-squares fit of E0 + L d^
 | ss_hot | -0.496 mV (0.509) | -0.435 mV (0.512) | +0.061 mV | -0.157 mV | -0.793 mV |
 | ff_cold | +1.557 mV (0.524) | +1.473 mV (0.519) | -0.084 mV | +1.289 mV | +0.923 mV |
 
-The reference is one of several fair ones. In the second reviewer's fits every power fit over
-slower slopes that ends by s/256 lies within 0.15 mV of the rule (tt -0.145 mV and ss_hot
-+0.131 mV over s/32 to s/256, ff_cold -0.125 mV over s/16 to s/128), while their zero-slope errors
-spread by 0.15 mV among themselves. A fit with a drift term reads 1.63 mV to 1.73 mV at ff_cold,
-0.16 mV to 0.25 mV above the rule, and a plain fit out to s/1024 takes the drift in (0.34 mV away
-at ss_hot). The rule through s, s/4 and s/16, the first form of this bench, missed ss_hot by
-0.34 mV (see the design review), and the earlier rule misses every corner by 0.3 mV to 0.63 mV. The tests hold this rule within 0.2 mV of the
-reference at each corner, and the comparator bench's own zero-slope error of pixel 2 at tt
-(+0.330 mV) within 0.2 mV of the tt reference.
+The reference is one of several fair ones. In the second reviewer's fits every power fit over slower
+slopes that ends by s/256 lies within 0.15 mV of the rule (tt -0.145 mV and ss_hot +0.131 mV over
+s/32 to s/256, ff_cold -0.125 mV over s/16 to s/128), while their zero-slope errors spread by 0.15
+mV among themselves. A fit with a drift term reads 1.63 mV to 1.73 mV at ff_cold, 0.16 mV to 0.25 mV
+above the rule, and a plain fit out to s/1024 takes the drift in (0.34 mV away at ss_hot). The rule
+through s, s/4 and s/16, the first form of this bench, missed ss_hot by 0.34 mV (see the design
+review), and the earlier rule misses every corner by 0.3 mV to 0.63 mV. The tests hold this rule
+within 0.2 mV of the reference at each corner, and the comparator bench's own zero-slope error of
+pixel 2 at tt (+0.330 mV) within 0.2 mV of the tt reference.
 
 ### Against the whole bench
 
@@ -175,7 +178,8 @@ rule only gives a broken comparator a figure that fails its row rather than no f
 
 The gain and level figures come from the whole conversions, because a leak on the input grows with
 the time that the input spends below V_Q, which only a whole ramp gives. The lag at the conversion
-slope changes little with the level (43.44 mV to 43.56 mV at tt), so it nearly cancels from the
+slope changes little with the level (43.44 mV to 43.56 mV at tt, in the recorded run
+`tests/cases/comparator/read_tt.out`), so it nearly cancels from the
 line's slope and distances. With the earlier bench, a 100 GOhm path from the input to `cmp` at
 ss_hot moved read_gain_error_pct from -0.082 % to -0.331 % and offset_mv from -0.46 mV to
 -1.37 mV, while the zero-slope line alone read -0.054 %.
@@ -190,10 +194,13 @@ Both benches integrate with Gear's method at a 40 ns maximum step and print step
 tolerance of 1e-4. The trapezoidal rule rang on the state node by about 2 mV from step to step while
 the stage drove it through the node switch. At ngspice's default tolerance of 1e-3 the trip errors
 of a level moved by 0.2 mV between time steps, and at ff_cold the offset read 0.2 mV below its value
-at 1e-4 at every step. At 1e-4 the window reads agree within 0.02 mV from 10 ns to 40 ns, except
-one level at 20 ns (below). The tolerance costs about 30 % more time per run. Runs of
-`doc/read_studies.py steps`, six at once while other runs shared the machine (8 cores), so only
-the ratios of the times mean much:
+at 1e-4 at every step. At 1e-4 the window reads agree within 0.02 mV from 10 ns to 40 ns, except one
+level at 20 ns (below). The tolerance costs about 30 % more time per run. Runs of
+`doc/read_studies.py steps` on the benches of the commit "Comparator bench keeps only the offset's
+window reads, with the lag's exponent from a slower third slope; the write-and-read pattern moves to
+a read bench at the corners; one replica stage drawn with m=4; tolerance 1e-4; CI prints each step's
+processor time", six at once while other runs shared the machine (8 cores), so only the ratios of
+the times mean much:
 
 | Step, tolerance | offset_mv tt | ff_cold | lag_exponent tt | ff_cold | conversion_check_mv tt | ff_cold | run at tt |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -204,18 +211,19 @@ the ratios of the times mean much:
 | 20 ns, 1e-3 | +0.249 | +0.702 | 0.5139 | 0.5194 | -0.021 | -0.280 | 32.6 s |
 | 40 ns, 1e-3 | +0.239 | +0.700 | 0.5127 | 0.5185 | +0.002 | -0.252 | 21.6 s |
 
-At 20 ns and ff_cold the 0.9 V level alone reads 0.14 mV lower at both of its slopes, which moves the
-offset by 0.04 mV. The 10 ns and 40 ns runs agree, so we read it as an outlier of that step. At tt
-the read bench gave:
+At 20 ns and ff_cold the 0.9 V level alone reads 0.14 mV lower at both of its slopes, which moves
+the offset by 0.04 mV. The 10 ns and 40 ns runs agree, so we read it as an outlier of that step. At
+tt the read bench gave, in the same study run again on the commit "Read benches check the CDS gain
+and vref once, where the trip errors are taken; the read module drops an unused import":
 
 | Step, tolerance | level_error_mv | white_margin_lsb | kickback_mv | read_change_mv | read run |
 | --- | --- | --- | --- | --- | --- |
-| 10 ns, 1e-4 | 0.005 | 4.693 | -2.109 | 1.440 | 66.4 s |
-| 20 ns, 1e-4 | 0.011 | 4.752 | -2.122 | 1.393 | 32.5 s |
-| 40 ns, 1e-4 | 0.010 | 4.743 | -2.124 | 1.299 | 22.8 s |
-| 80 ns, 1e-4 | 0.011 | 4.739 | -2.123 | 1.228 | 20.0 s |
-| 20 ns, 1e-3 | 0.009 | 4.718 | -2.108 | 1.630 | 29.3 s |
-| 40 ns, 1e-3 | 0.032 | 4.764 | -2.101 | 1.508 | 19.7 s |
+| 10 ns, 1e-4 | 0.005 | 4.693 | -2.109 | 1.440 | 50.3 s |
+| 20 ns, 1e-4 | 0.011 | 4.752 | -2.122 | 1.393 | 34.4 s |
+| 40 ns, 1e-4 | 0.010 | 4.743 | -2.124 | 1.299 | 23.0 s |
+| 80 ns, 1e-4 | 0.011 | 4.739 | -2.123 | 1.228 | 16.7 s |
+| 20 ns, 1e-3 | 0.009 | 4.718 | -2.108 | 1.630 | 28.5 s |
+| 40 ns, 1e-3 | 0.032 | 4.764 | -2.101 | 1.508 | 16.7 s |
 
 The offset at 40 ns lies within 0.02 mV of the 10 ns run at both corners, and 80 ns would save about
 a sixth of the time for 0.01 mV to 0.03 mV. We keep 40 ns, because at 60 ns the earlier bench
@@ -288,17 +296,31 @@ and takes the input no lower than 0.231 V.
 ## Processor time
 
 The comparator bench runs 43 times a sign-off (three corners and 40 samples) and the read bench 3
-times. Lone runs at tt of each deck with the kit's models, on this machine (8 cores, with one other
-job on two of them), measured with `/usr/bin/time`:
+times. Lone runs at tt of each deck with the kit's models, on this machine (8 cores, with at most
+one other run beside it), measured with `/usr/bin/time`. "Before" is the commit "Read note: the
+bench's earlier run time is marked as such, and the settings' effect is stated for the offset and
+level error", "after" the commit "Comparator bench keeps only the offset's window reads, with the
+lag's exponent from a slower third slope; the write-and-read pattern moves to a read bench at the
+corners; one replica stage drawn with m=4; tolerance 1e-4; CI prints each step's processor time" for
+the comparator and read benches, and the commit "Read benches check the CDS gain and vref once,
+where the trip errors are taken; the read module drops an unused import" for the others, whose only
+change is the replica in their periphery:
 
 | Bench | Simulated | One run | Runs a sign-off | A sign-off | Allowance |
 | --- | --- | --- | --- | --- | --- |
 | comparator before | 381.7 us | 36.0 s | 43 | 1549 s | |
 | comparator | 164.7 us | 20.2 s | 43 | 869 s | 10.7 s a run, 600 s on the extracted cell |
 | read | 224.8 us | 19.9 s | 3 | 60 s | a share of 200 s with the pixel, noise and gain benches |
+| cds before / after | | 34.9 s / 35.2 s | 43 | 1499 s / 1514 s | 12.5 s a run, 700 s |
+| diffusion before / after | | 23.0 s / 22.8 s | 43 | 990 s / 980 s | 16 s a run, 900 s |
+| noise before / after | | 14.4 s / 13.7 s | 3 | 43 s / 41 s | a share of the 200 s |
 
-Both benches stay above their allowances. In the first form of the comparator bench (three levels
-at s, s/4 and s/16, 123.7 us), 3000 of its 6100 time points came from the switching events of its
+The replica drawn with m=4 saves no measurable time in the cds, diffusion and noise benches, whose
+cells hold far more devices.
+
+Both benches stay above their allowances. In a run at tt of the first form of the comparator bench
+(three levels at s, s/4 and s/16, 123.7 us, a working state that was not committed), 3000 of its
+6100 time points came from the switching events of its
 twelve operations (the writes, auto-zero, the node to `vref`, the ramp's step and the restore), each
 read adding about 300 points beyond its quiet stretches. The s/64 read of the second form is a
 third of its simulated time, and the tolerance of 1e-4 costs about 30 %. An 80 ns step would save a
@@ -324,7 +346,8 @@ review measured:
 
 The 8-core run was of the commit before (same benches). Under eight runs at once each ngspice run
 takes longer than alone (the comparator's 43 runs summed 1373 s, 31.9 s a run), so its processor
-time is higher than the 2-core run's.
+time is higher than the 2-core run's. The 2-core run's processor time over 2 is 2949 s, and with
+the serial install (45 s) 2994 s (49.9 minutes), against the 3098 s it took.
 
 ## A cell without auto-zero
 
@@ -332,10 +355,10 @@ The fault autozero_removed takes both halves of the auto-zero switch out of the 
 stage input keeps whatever charge the last operation left on it, and the row
 comparator_offset_corners must catch it. In sign-off's fault run on the commit "Pending rows of the
 read name the runs that their figures come from", the run at ff_cold stopped at 178.847 us on a time
-step too small. Sign-off then simulated the cell's schematic with the extracted `dampix_gain`,
-which the bench's four replica stages pulled in and whose first definition in sign-off's cell file
-also replaced the cell's own stage. Runs of `signoff sim --schematic` with the fault's schematic stopped in two
-ways:
+step too small. Sign-off then simulated the cell's schematic with the extracted `dampix_gain`, which
+the bench's four replica stages pulled in and whose first definition in sign-off's cell file also
+replaced the cell's own stage. Runs of `signoff sim --schematic` with the fault's schematic stopped
+in two ways:
 
 - At the operating point. The input has no DC path, and at ff_cold the operating point ended with
   every node NaN (10 of 40 mismatch samples).
@@ -363,8 +386,8 @@ runs first (with the schematic stage) and kept none of them:
 With rises of 0.25 V/us every faulted run finishes, and the fault fails its row at every corner and
 in every sample. The corners are sign-off's faults check in the clean-clone CI run of the commit
 "autozero_removed leaves the pending list: the faulted cell's comparator runs finish at every
-corner", and the samples are runs of `signoff sim` of the fault's schematic with the extracted stage,
-as sign-off runs it:
+corner", and the samples are runs of `signoff sim` of the fault's schematic with the extracted
+stage, as sign-off runs it:
 
 | Faulted runs | Finished | offset_mv |
 | --- | --- | --- |
@@ -402,6 +425,7 @@ With the lean comparator bench the fault still fails its row at every corner: -2
 "Results on the schematic", which simulates the cell's own schematic stage. Every one of its eight
 reads trips before its window and is read at the window's start, and the lag's exponent is held at
 0.4, so each run counts 9 trip misses. The figure comes from the extrapolation of those window
-starts and moved by up to about 100 mV from the earlier bench, but the verdict does not depend on it. With
-an 80 ns maximum step the same cell stopped on a time step too small at tt (at 134.2 us), so the
-bench keeps 40 ns.
+starts and moved by up to about 100 mV from the earlier bench, but the verdict does not depend on
+it. With an 80 ns maximum step the same cell stopped on a time step too small at tt (at 134.2 us, in
+`signoff sim` of a copy of the commit "Comparator bench keeps only the offset's window reads, ..."
+with the fault's patch applied), so the bench keeps 40 ns.
