@@ -259,11 +259,11 @@ def cds_bench(spec, sizing, corner, cells, own):
     )
 
 
-# TIME STEP AND TOLERANCE of the comparator and read benches, from their spread at tt
+# TIME STEP AND TOLERANCE of the comparator and read benches, from their spread at tt and ff_cold
 READ_STEP_NS = 40
 READ_RELTOL = 1e-4
 COMPARATOR_SECONDS = 20  # a run at tt on one thread, for the deck's header
-READ_SECONDS = 30
+READ_SECONDS = 20
 STUDY_TITLES = {
     "whole": (", whole: the comparator bench's reads inside the read bench's pattern",
               "This deck holds the comparator bench against the read bench's whole pattern: the "
@@ -276,6 +276,8 @@ STUDY_TITLES = {
              "and the zero-slope rule of the comparator bench is held against the trip error that "
              "these slopes extrapolate to."),
 }
+
+
 def _read_lines(timing):
     lines = []
     for name, windows in timing["lines"].items():
