@@ -91,12 +91,12 @@ def predict(arguments):
 
 
 def measure(arguments):
-    from dampix import cds, diffusion, render as rendering
+    from dampix import diffusion, render as rendering
 
     rows, cols = (2 * side for side in rendering.ARRAY)
     try:
         text = Path(arguments.output).read_text()
-        if arguments.bench == "cds":
+        if arguments.bench == "pixel":
             sweep = (Path(arguments.output).parent / rendering.SWEEP_FILE).read_text()
     except (OSError, UnicodeDecodeError) as error:
         print(f"measure: FAIL: {error}")
@@ -117,20 +117,9 @@ def measure(arguments):
     if arguments.bench == "read":
         return measure_read(text, arguments.spec)
     if arguments.bench == "cds":
-        try:
-            spec = render.specification.load(arguments.spec)
-            found = cds.figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
-        except (cds.CdsError, render.specification.SpecError) as error:
-            print(f"measure: FAIL: {error}")
-            return 1
-        for pixel, percent in found["per_pixel_pct"].items():
-            print(f"gain_error_{pixel}_pct = {percent:.6g}")
-            print(f"* pixel {pixel}: {cds.LEVELS[pixel]:g} of full scale, follower drop times the CDS gain "
-                  f"{found['levels_v'][pixel]:.4f} V")
-        for name in ("gain_error_pct", "sf_gain", "sf_swing_v", "dark_mv", "dark_rate_mv_per_us", "overrange_node_v",
-                     "brightest_node_v"):
-            print(f"{name} = {found[name]:.6g}")
-        return 0
+        return measure_cds(text, arguments.spec)
+    if arguments.bench == "pixel":
+        return measure_pixel(text, sweep, arguments.spec)
     try:
         spec = render.specification.load(arguments.spec)
         if arguments.bench == "diffusion":
@@ -149,6 +138,39 @@ def measure(arguments):
     else:
         print(f"weight_ratio = {ratio:.6g}")
         print(f"sigma_one_update = {sigma:.6g}")
+    return 0
+
+
+def measure_cds(text, spec_path):
+    from dampix import cds
+
+    try:
+        spec = render.specification.load(spec_path)
+        found = cds.figures(text, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    except (cds.CdsError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    for pixel, percent in found["per_pixel_pct"].items():
+        print(f"gain_error_{pixel}_pct = {percent:.6g}")
+        print(f"* pixel {pixel}: {cds.LEVELS[pixel]:g} of full scale, follower drop times the CDS gain "
+              f"{found['levels_v'][pixel]:.4f} V")
+    for name in ("gain_error_pct", "sf_gain", "dark_mv", "dark_rate_mv_per_us"):
+        print(f"{name} = {found[name]:.6g}")
+    return 0
+
+
+def measure_pixel(text, sweep, spec_path):
+    from dampix import cds
+
+    try:
+        spec = render.specification.load(spec_path)
+        found = cds.pixel_figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    except (cds.CdsError, render.specification.SpecError) as error:
+        print(f"measure: FAIL: {error}")
+        return 1
+    print(f"* pixel {cds.AFTER_OVERRANGE_PIXEL} is written lit right after the over-range pixel {cds.OVERRANGE_PIXEL}")
+    for name in ("after_overrange_gain_error_pct", "overrange_node_v", "brightest_node_v", "clamp_step_v", "sf_swing_v"):
+        print(f"{name} = {found[name]:.6g}")
     return 0
 
 
@@ -276,9 +298,9 @@ def main(argv=None):
     command.set_defaults(run=predict)
 
     command = commands.add_parser("measure",
-                                  help="figures of a kernel, diffusion, cds, noise, comparator or read bench from "
-                                       "its ngspice output")
-    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "noise", "comparator", "read"))
+                                  help="figures of a kernel, diffusion, cds, pixel, noise, comparator or read bench "
+                                       "from its ngspice output")
+    command.add_argument("bench", choices=("diffusion", "kernel", "cds", "pixel", "noise", "comparator", "read"))
     command.add_argument("output", help="what ngspice printed for the bench (signoff: $SIGNOFF_DIR/run.log)")
     command.add_argument("--spec", default=str(render.specification.DEFAULT))
     command.set_defaults(run=measure)

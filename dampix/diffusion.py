@@ -12,7 +12,8 @@ import numpy as np
 from dampix import kernel, network, runner, values
 
 EDGE_NS = 0.5  # rise and fall of every control line
-WRITE_NS = 150.0  # reference switches on
+WRITE_NS = 150.0  # reference switches on in the kernel bench
+DIFFUSION_WRITE_NS = 75.0  # and in the diffusion bench, whose written levels it settles within 0.1 mV at ss_hot
 LINE_NS = 2.0  # a reference line steps this long before its switches close
 HOLD_NS = 4.0  # the reference switches open this long before phi1 falls at the end of a write
 ORIENTATIONS = network.ORIENTATIONS
@@ -28,8 +29,11 @@ class MeasureError(ValueError):
 class Timing:
     """Phase timing of one diffusion in ns: phi2 first, each phase a half cycle less the gap."""
 
-    def __init__(self, cycle_ns, nonoverlap_ns, cycles):
+    def __init__(self, cycle_ns, nonoverlap_ns, cycles, write_ns=WRITE_NS):
         self.cycle = values.real("cycle_ns", cycle_ns, MeasureError)
+        self.write_ns = values.real("write_ns", write_ns, MeasureError)
+        if not self.write_ns >= 2 * EDGE_NS:
+            raise MeasureError(f"a write of {self.write_ns:g} ns is shorter than its two edges")
         self.gap = values.real("nonoverlap_ns", nonoverlap_ns, MeasureError)
         self.cycles = values.count("cycles", cycles, MeasureError, 1, 1000)
         self.phase = self.cycle / 2 - self.gap
@@ -37,15 +41,15 @@ class Timing:
             raise MeasureError(f"a cycle of {self.cycle:g} ns with {self.gap:g} ns gaps leaves no room for the edges")
 
     @classmethod
-    def of(cls, spec):
+    def of(cls, spec, write_ns=WRITE_NS):
         d = spec["diffusion"]
-        return cls(d["cycle_ns"], d["nonoverlap_ns"], d["cycles"])
+        return cls(d["cycle_ns"], d["nonoverlap_ns"], d["cycles"], write_ns)
 
     def write(self, start):
         """(reference on, reference off, first phi2) of a write that begins at start. A write at 0
         has its lines and switches on from the operating point, so that no node floats there."""
         on = start + LINE_NS if start > 0 else 0.0
-        off = on + WRITE_NS
+        off = on + self.write_ns
         return on, off, off + HOLD_NS + self.gap
 
     def phases(self, begin, cycles=None):

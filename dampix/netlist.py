@@ -17,6 +17,7 @@ def write_all(build, spec_path=specification.DEFAULT, sizing_path=None):
         build / "benches" / "diffusion.sp": render.diffusion_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "kernel.sp": render.kernel_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "cds.sp": render.cds_bench(spec, sizing, tt, "../cells", own=False),
+        build / "benches" / "pixel.sp": render.pixel_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "noise.sp": noise.noise_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "comparator.sp": render.comparator_bench(spec, sizing, tt, "../cells", own=False),
         build / "benches" / "read.sp": render.read_bench(spec, sizing, tt, "../cells", own=False),

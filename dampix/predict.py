@@ -138,17 +138,30 @@ def sf_gain_of(folder, sizing, name):
 
 
 def cds_figures_of(folder, spec):
-    """The cds bench's figures, from what it printed and its sweep file."""
-    folder = Path(folder)
+    """The cds bench's figures, from what it printed."""
+    path = Path(folder) / "cds.out"
     try:
-        text = (folder / "cds.out").read_text()
-        sweep = (folder / render.SWEEP_FILE).read_text()
+        text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise PredictError(f"cds bench: {error}") from None
     try:
-        return cds.figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+        return cds.figures(text, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
     except cds.CdsError as error:
-        raise PredictError(f"{folder / 'cds.sp'}: {error}") from None
+        raise PredictError(f"{path}: {error}") from None
+
+
+def pixel_figures_of(folder, spec):
+    """The pixel bench's figures, from what it printed and its sweep file."""
+    folder = Path(folder)
+    try:
+        text = (folder / "pixel.out").read_text()
+        sweep = (folder / render.SWEEP_FILE).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictError(f"pixel bench: {error}") from None
+    try:
+        return cds.pixel_figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
+    except cds.CdsError as error:
+        raise PredictError(f"{folder / 'pixel.out'}: {error}") from None
 
 
 def comparator_offset_of(folder, spec):
@@ -188,16 +201,18 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
     whole = render.cell_netlist(sizing)
     jobs, keys = [], []
 
-    # CDS AND FOLLOWER BENCHES
-    # The cds runs are the longest, so they enter the pool first. A sweep file left by an earlier
-    # run is removed, so that a run which writes none fails instead of reading old data.
+    # CDS, PIXEL AND FOLLOWER BENCHES
+    # The pixel and cds runs are the longest, so they enter the pool first. A sweep file left by an
+    # earlier run is removed, so that a run which writes none fails instead of reading old data.
     for name, corner in corners.items():
-        for bench, deck, sweep in (("cds", render.cds_bench(spec, sizing, corner, ".", own=True), render.SWEEP_FILE),
+        for bench, deck, sweep in (("pixel", render.pixel_bench(spec, sizing, corner, ".", own=True), render.SWEEP_FILE),
+                                   ("cds", render.cds_bench(spec, sizing, corner, ".", own=True), None),
                                    ("sf", sf_deck(sizing, name, corner), SF_SWEEP_FILE)):
             folder = runs / f"{bench}-{name}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / sweep).unlink(missing_ok=True)
-            if bench == "cds":
+            if sweep:
+                (folder / sweep).unlink(missing_ok=True)
+            if bench != "sf":
                 (folder / "dampix_cell.spice").write_text(whole)
             jobs.append((deck, folder, bench))
             keys.append((bench, name))
@@ -235,13 +250,15 @@ def simulate(spec, sizing, runs, corners, samples=SAMPLES, workers=None):
         elif bench == "tau":
             found[("tau_ns", name)] = _figure(figures, "tau_ns", job)
         elif bench == "cds":
-            # The swing ends where the gain falls to 80 % in the bench and at 2 I / gm of the sink in
-            # the engine, so the two are held only to 10 %.
             figures_of_cds = cds_figures_of(job[1], spec)
             found[("cds_gain", name)] = figures_of_cds["cds_gain"]
-            found[("sf_swing_v", name)] = figures_of_cds["sf_swing_v"]
             found[("full_scale_fc", name)] = implied_full_scale(sizing, spec, figures_of_cds)
-            found[("step_v", name)] = figures_of_cds["clamp_step_v"]
+        elif bench == "pixel":
+            # The swing ends where the gain falls to 80 % in the bench and at 2 I / gm of the sink in
+            # the engine, so the two are held only to 10 %.
+            figures_of_pixel = pixel_figures_of(job[1], spec)
+            found[("sf_swing_v", name)] = figures_of_pixel["sf_swing_v"]
+            found[("step_v", name)] = figures_of_pixel["clamp_step_v"]
         elif bench == "comparator":
             found[("offset_mv", name)] = comparator_offset_of(job[1], spec)
         elif bench == "sf":

@@ -81,6 +81,27 @@ def test_first_write_starts_from_the_operating_point():
     assert timing.write(1060.0) == (1062.0, 1212.0, 1222.0)
 
 
+def test_a_shorter_write_moves_only_the_reference_off_and_the_first_phase():
+    timing = diffusion.Timing(90.0, 6.0, 10, write_ns=75.0)
+    assert timing.write(0.0) == (0.0, 75.0, 85.0)
+    assert diffusion.diffusion_schedule(timing)["rows"]["reference"] == (987.0, 1062.0)
+
+
+@pytest.mark.parametrize("write, fits", [(2 * diffusion.EDGE_NS, True), (2 * diffusion.EDGE_NS - 0.01, False)])
+def test_a_write_just_inside_and_just_past_its_two_edges(write, fits):
+    if fits:
+        assert diffusion.Timing(90.0, 6.0, 1, write_ns=write).write_ns == write
+    else:
+        with pytest.raises(diffusion.MeasureError, match="shorter than its two edges"):
+            diffusion.Timing(90.0, 6.0, 1, write_ns=write)
+
+
+@pytest.mark.parametrize("write", ["75", float("nan"), None])
+def test_a_garbled_write_is_named(write):
+    with pytest.raises(diffusion.MeasureError, match="write_ns"):
+        diffusion.Timing(90.0, 6.0, 1, write_ns=write)
+
+
 @pytest.mark.parametrize("cycle, gap", [(90.0, 1.0), (4.002, 1.0)])
 def test_timing_at_its_limits_passes(cycle, gap):
     timing = diffusion.Timing(cycle, gap, 1)
@@ -520,3 +541,18 @@ def test_measure_of_an_undecodable_output_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_bytes(b"step_v = 1.0\n\xff\xfe\x00 garbled\n")
     assert cli.main(["measure", "diffusion", str(tmp_path / "run.log")]) == 1
     assert "measure: FAIL" in capsys.readouterr().out
+
+
+# LEAN BENCH AGAINST ITS WHOLE DECK
+WRITE_CASES = Path(__file__).parent / "cases" / "write"
+
+
+@pytest.mark.parametrize("run", ["tt", "mc1", "mc2"])
+def test_lean_diffusion_bench_agrees_with_its_whole_deck(spec_alpha, run):
+    alpha, cycles = spec_alpha
+    found = {}
+    for deck in ("diffusion", "diffusion_whole"):
+        text = (WRITE_CASES / f"{deck}_{run}.out").read_text()
+        errors, worst = diffusion.diffusion(text, alpha, 4, 4, cycles)
+        found[deck] = errors[worst][0]
+    assert found["diffusion"] == pytest.approx(found["diffusion_whole"], abs=0.02)

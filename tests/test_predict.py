@@ -140,21 +140,36 @@ def test_cds_bench_does_not_read_the_predicted_gain(small_sizing):
     assert render.cell_netlist(sized) == render.cell_netlist(gain_stage.load(small_sizing))
 
 
-def test_cds_gain_without_its_sweep_fails(tmp_path):
-    (tmp_path / "cds.out").write_text("s_dark_1_sf0 = 2.1\n")
+def test_cds_figures_without_an_output_fail(tmp_path):
     with pytest.raises(predict.PredictError, match="cds bench"):
         predict.cds_figures_of(tmp_path, specification.load())
+
+
+def test_pixel_figures_without_their_sweep_fail(tmp_path):
+    (tmp_path / "pixel.out").write_text("s_dark_2_sf0 = 2.1\n")
+    with pytest.raises(predict.PredictError, match="pixel bench"):
+        predict.pixel_figures_of(tmp_path, specification.load())
 
 
 @pytest.mark.parametrize("output, message", [
     ("s_dark_1_sf0 = 2.1\n", "samples missing"),
     ("s_dark_1_sf0 = 2.1x\n", "unparsed sample"),
 ])
-def test_cds_figures_of_a_short_or_garbled_output_fails(tmp_path, output, message):
+def test_cds_figures_of_a_short_or_garbled_output_fail(tmp_path, output, message):
     (tmp_path / "cds.out").write_text(output)
-    (tmp_path / render.SWEEP_FILE).write_text(_sweep([(0.0, 0.0), (0.01, 0.0), (0.02, 0.0)]))
     with pytest.raises(predict.PredictError, match=message):
         predict.cds_figures_of(tmp_path, specification.load())
+
+
+@pytest.mark.parametrize("output, message", [
+    ("s_dark_2_sf0 = 2.1\n", "samples missing"),
+    ("s_dark_2_sf0 = 2.1x\n", "unparsed sample"),
+])
+def test_pixel_figures_of_a_short_or_garbled_output_fail(tmp_path, output, message):
+    (tmp_path / "pixel.out").write_text(output)
+    (tmp_path / render.SWEEP_FILE).write_text(_sweep([(0.0, 0.0), (0.01, 0.0), (0.02, 0.0)]))
+    with pytest.raises(predict.PredictError, match=message):
+        predict.pixel_figures_of(tmp_path, specification.load())
 
 
 # TABLE

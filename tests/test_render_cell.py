@@ -144,6 +144,29 @@ def kernel_deck(sized):
     return render.kernel_bench(specification.load(), sized, render.corners()["tt"], "../cells", own=False)
 
 
+def test_diffusion_bench_takes_its_lean_settings(diffusion_deck):
+    assert re.search(r"(?m)^option chgtol=1e-15$", diffusion_deck)
+    assert re.search(r"(?m)^tran 10n 1972(\.0)?n 0 10n$", diffusion_deck)
+    assert re.search(r"(?m)^Vref ref 0 pwl\(0n \{vdd\} 74\.5n \{vdd\} 75n 0 ", diffusion_deck)
+
+
+def test_diffusion_whole_deck_keeps_the_earlier_write_and_steps(sized):
+    deck = render.diffusion_bench(specification.load(), sized, render.corners()["tt"], ".", True, study="whole")
+    assert re.search(r"(?m)^option chgtol=1e-15$", deck)
+    assert re.search(r"(?m)^tran 1n 2122(\.0)?n 0 2n$", deck)
+    assert re.search(r"(?m)^Vref ref 0 pwl\(0n \{vdd\} 149\.5n \{vdd\} 150n 0 ", deck)
+
+
+def test_diffusion_settings_are_checked(sized):
+    spec, tt = specification.load(), render.corners()["tt"]
+    deck = render.diffusion_bench(spec, sized, tt, ".", True, options="", max_step=4)
+    assert "option" not in deck and re.search(r"(?m)^tran 10n \S+ 0 4n$", deck)
+    with pytest.raises(ValueError, match="no diffusion setting 'reltol'"):
+        render.diffusion_bench(spec, sized, tt, ".", True, reltol=1e-4)
+    with pytest.raises(ValueError, match="no diffusion study"):
+        render.diffusion_bench(spec, sized, tt, ".", True, study="slow")
+
+
 def test_diffusion_samples_both_orientations(diffusion_deck):
     for orientation in ("columns", "rows"):
         found = re.findall(rf"(?m)^meas tran s_{orientation}_(\d+)_(\d)_(\d) find v\(v_\2_\3\)", diffusion_deck)
@@ -237,24 +260,84 @@ def test_cds_bench_biases_from_mirrors_and_a_replica_clamp(cds_deck, sized):
     assert "Isfb avdd sfb 1.0u" in cds_deck
 
 
-def test_cds_bench_lights_each_photodiode_at_its_level(cds_deck, sized):
+@pytest.fixture(scope="module")
+def pixel_deck(sized):
+    return render.pixel_bench(specification.load(), sized, render.corners()["tt"], "../cells", own=False)
+
+
+@pytest.fixture(scope="module")
+def whole_deck(sized):
+    return render.cds_bench(specification.load(), sized, render.corners()["tt"], "../cells", own=False, study="whole")
+
+
+def currents_of(deck):
+    found = {}
+    for pixel, text in re.findall(r"(?m)^Ipd(\d) pd\d 0 pwl\((.*)\)$", deck):
+        found[int(pixel)] = sorted({float(value.rstrip("n")) for value in text.split()[1::2]} - {0.0})
+    return found
+
+
+def test_cds_bench_lights_only_its_own_photodiodes_at_their_levels(cds_deck, sized):
     full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
-    currents = {}
-    for pixel, text in re.findall(r"(?m)^Ipd(\d) pd\d 0 pwl\((.*)\)$", cds_deck):
-        currents[int(pixel)] = sorted({float(value.rstrip("n")) for value in text.split()[1::2]} - {0.0})
+    currents = currents_of(cds_deck)
+    assert sorted(currents) == [1, 3, 4]
+    for pixel in currents:
+        assert currents[pixel] == pytest.approx([cds.LEVELS[pixel] * full_scale], rel=1e-4)  # nA over 1 us
+
+
+def test_pixel_bench_lights_the_over_range_pixel_and_the_dim_one(pixel_deck, sized):
+    full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    currents = currents_of(pixel_deck)
+    assert sorted(currents) == [2, 3]
+    assert currents[2] == pytest.approx([2 * full_scale, 20 * full_scale], rel=1e-4)
+    assert currents[3] == pytest.approx([0.1 * full_scale], rel=1e-4)
+
+
+def test_whole_deck_lights_every_photodiode(whole_deck, sized):
+    full_scale = sized["pixel"]["photodiode"]["predicted"]["full_scale_fc"]
+    currents = currents_of(whole_deck)
     for pixel, level in cds.LEVELS.items():
         expected = [level * full_scale] + ([20 * full_scale] if pixel == cds.OVERRANGE_PIXEL else [])
-        assert currents[pixel] == pytest.approx(expected, rel=1e-4)  # nA over 1 us
+        assert currents[pixel] == pytest.approx(expected, rel=1e-4)
 
 
-def test_cds_bench_samples_every_write_and_sweeps_first(cds_deck):
-    samples = re.findall(r"(?m)^meas tran s_(dark|light|bright)_(\d)_(\w+) find v\((\S+)\) at=", cds_deck)
-    assert len(samples) == (2 * 4 + 1) * len(cds.QUANTITIES)
+def samples_of(deck):
+    return re.findall(r"(?m)^meas tran s_(dark|light|bright)_(\d)_(\w+) find v\((\S+)\) at=", deck)
+
+
+def test_cds_bench_samples_its_writes_and_sweeps_nothing(cds_deck):
+    samples = samples_of(cds_deck)
+    assert len(samples) == 6 * len(cds.QUANTITIES)
     nets = {(pixel, quantity): net for _, pixel, quantity, net in samples}
     assert nets[("1", "node")] == cell.pixel_net(0, 0) and nets[("4", "node")] == cell.pixel_net(1, 1)
     assert nets[("3", "sf0")] == "xdut.sfo" and nets[("3", "pd1")] == "pd3"
-    assert cds_deck.index("dc vforce") < cds_deck.index("tran ")
-    assert "wrdata follower_sweep.txt v(xdut.sfo)" in cds_deck
+    assert "dc vforce" not in cds_deck and "Rforce" not in cds_deck and "wrdata" not in cds_deck
+
+
+def test_pixel_bench_sweeps_the_follower_first_through_its_first_pixel(pixel_deck):
+    assert len(samples_of(pixel_deck)) == 5 * len(cds.QUANTITIES)
+    assert re.search(r"(?m)^Rforce pd2 force 1e15$", pixel_deck)
+    assert pixel_deck.index("dc vforce") < pixel_deck.index("tran ")
+    assert "wrdata follower_sweep.txt v(xdut.sfo)" in pixel_deck
+    # the sweep needs its photodiode selected at the operating point
+    assert re.search(r"(?m)^Vsel2 sel2 0 pwl\(0n \{vdd\}", pixel_deck)
+
+
+def test_whole_deck_samples_every_write_and_sweeps_through_pixel_1(whole_deck):
+    assert len(samples_of(whole_deck)) == 9 * len(cds.QUANTITIES)
+    assert re.search(r"(?m)^Rforce pd1 force 1e15$", whole_deck)
+
+
+def test_write_decks_share_the_bench_time_step_and_tolerance(cds_deck, pixel_deck, whole_deck):
+    for deck in (cds_deck, pixel_deck, whole_deck):
+        assert re.search(r"(?m)^option method=gear reltol=1e-4$", deck)
+        assert re.search(r"(?m)^tran 10n \S+n 0 10n$", deck)
+    assert re.search(r"(?m)^tran 10n 15000(\.0)?n 0 10n$", cds_deck)
+
+
+def test_an_unknown_cds_study_fails(sized):
+    with pytest.raises(ValueError, match="no cds study"):
+        render.cds_bench(specification.load(), sized, render.corners()["tt"], ".", True, study="slow")
 
 
 def test_cds_bench_complements_the_transmission_gate_lines(cds_deck):
@@ -263,8 +346,8 @@ def test_cds_bench_complements_the_transmission_gate_lines(cds_deck):
         assert lines[name].startswith("pwl(0n {vdd}") != lines[f"{name}_b"].startswith("pwl(0n {vdd}")
 
 
-# CDS MEASUREMENT
-CASES = ROOT / "tests" / "cases" / "cds"  # the cds bench at tt as ngspice printed it, and its follower sweep
+# CDS AND PIXEL MEASUREMENT
+CASES = ROOT / "tests" / "cases" / "write"  # the benches at tt as ngspice printed them, and the pixel bench's sweep
 
 
 def test_measure_cds_on_a_recorded_run(capsys):
@@ -272,9 +355,7 @@ def test_measure_cds_on_a_recorded_run(capsys):
 
     assert cli.main(["measure", "cds", str(CASES / "cds_tt.out")]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(printed["gain_error_pct"]) == pytest.approx(-0.113, abs=0.001)
-    assert float(printed["overrange_node_v"]) == pytest.approx(1.586, abs=0.001)
-    assert float(printed["brightest_node_v"]) == pytest.approx(1.610, abs=0.001)
+    assert float(printed["gain_error_pct"]) == pytest.approx(-0.0759, abs=0.0005)
 
     # pixel 1 by hand from the printed samples
     text = (CASES / "cds_tt.out").read_text()
@@ -284,12 +365,41 @@ def test_measure_cds_on_a_recorded_run(capsys):
     assert float(printed["gain_error_1_pct"]) == pytest.approx(100 * (node_step / drop_step - 1), abs=1e-4)
     sf_gain = (sample["s_light_1_sf0"] - sample["s_light_1_sf1"]) / (sample["s_light_1_pd0"] - sample["s_light_1_pd1"])
     assert float(printed["sf_gain"]) == pytest.approx(sf_gain, rel=1e-5)
-    assert float(printed["dark_mv"]) == pytest.approx(1000 * (sample["s_dark_2_node"] - 0.5), abs=0.01)
+    darks = [1000 * (sample[f"s_dark_{k}_node"] - 0.5) for k in (1, 3, 4)]
+    assert float(printed["dark_mv"]) == pytest.approx(max(darks, key=abs), abs=0.01)
 
 
-def test_measure_cds_without_its_sweep_fails(tmp_path, capsys):
+def test_measure_pixel_on_a_recorded_run(tmp_path, capsys):
     from dampix import cli
 
-    shutil.copy(CASES / "cds_tt.out", tmp_path / "run.log")
-    assert cli.main(["measure", "cds", str(tmp_path / "run.log")]) == 1
+    shutil.copy(CASES / "pixel_tt.out", tmp_path / "run.log")
+    shutil.copy(CASES / "pixel_sweep_tt.txt", tmp_path / render.SWEEP_FILE)
+    assert cli.main(["measure", "pixel", str(tmp_path / "run.log")]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["overrange_node_v"]) == pytest.approx(1.586, abs=0.001)
+    assert float(printed["brightest_node_v"]) == pytest.approx(1.611, abs=0.001)
+
+    # pixel 3 after the over-range one, by hand
+    text = (CASES / "pixel_tt.out").read_text()
+    sample = {key: float(value) for key, value in re.findall(r"(?m)^(s_\w+)\s*=\s*(\S+)$", text)}
+    node_step = sample["s_light_3_node"] - sample["s_dark_3_node"]
+    drop_step = (sample["s_light_3_sf0"] - sample["s_light_3_sf1"]) - (sample["s_dark_3_sf0"] - sample["s_dark_3_sf1"])
+    assert float(printed["after_overrange_gain_error_pct"]) == pytest.approx(100 * (node_step / drop_step - 1),
+                                                                             abs=1e-4)
+    assert float(printed["clamp_step_v"]) == pytest.approx(sample["s_light_2_pd1"] - sample["s_bright_2_pd1"],
+                                                           abs=1e-6)
+
+
+def test_measure_pixel_without_its_sweep_fails(tmp_path, capsys):
+    from dampix import cli
+
+    shutil.copy(CASES / "pixel_tt.out", tmp_path / "run.log")
+    assert cli.main(["measure", "pixel", str(tmp_path / "run.log")]) == 1
     assert "measure: FAIL" in capsys.readouterr().out
+
+
+def test_measure_cds_of_a_pixel_bench_output_fails(capsys):
+    from dampix import cli
+
+    assert cli.main(["measure", "cds", str(CASES / "pixel_tt.out")]) == 1
+    assert "not a write of this bench" in capsys.readouterr().out

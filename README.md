@@ -12,7 +12,7 @@ and holds the sizes' predictions against ngspice (the note "Sizing engine"). It 
 schematic of `dampix_cell` with its exchange network, node and plate switches and gain stage, and
 the kernel and diffusion benches that hold it to the specification (the note "Exchange network of
 dampix_cell"). The cell's four photodiodes, their source follower and the CDS capacitor are sized
-and drawn in the same schematic, and the cds and noise benches hold the CDS write to the
+and drawn in the same schematic, and the cds, pixel and noise benches hold the CDS write to the
 specification (the note "Pixel, source follower and CDS write"). The same stage, auto-zeroed, reads
 each state back against the ramp. The comparator bench holds its offset to the specification over
 corners and mismatch, and the read bench runs the write-and-read pattern of the four states at the
@@ -55,8 +55,8 @@ The design is signed off by `signoff run signoff/dampix_cell.toml`. Only its las
 | --- | --- |
 | `dampix tables [--out build/gmid]` | sweeps `sg13_hv_nmos` and `sg13_hv_pmos` at the three corners into gm/ID tables, with the kit's mismatch coefficients |
 | `dampix size` | sizes the gain stage, its bias diodes, the switches, the capacitors and the pixel (photodiode, reset, select, clamp, source follower and its sink) into `build/sizing.json`, each with its predicted figures, and prints the follower's swing at ss_hot against the span over the CDS gain |
-| `dampix predict [--corner all] [--workers N]` | holds the predictions against ngspice (DC gain 3 dB, node voltages 30 mV, switch on-resistance and time constant 25 %, sigma per update 3 % and supply current 10 % against the kernel bench, sigma of V_Q 20 % against 40 seeds, CDS gain 0.005, follower swing and full-scale charge 10 % and the clamp's step 25 % against the cds bench, follower gain 2 % against a .dc sweep, auto-zero offset 1 mV against the comparator bench) and exits 1 on any miss |
-| `dampix measure diffusion\|kernel\|cds\|noise\|comparator\|read OUTPUT` | reads what ngspice printed for a bench and prints its figures: node_error_pct (diffusion), weight_ratio and sigma_one_update (kernel), gain_error_pct, sf_gain, sf_swing_v, dark_mv, overrange_node_v and brightest_node_v (cds, with the follower sweep read from beside OUTPUT), input_noise_uv and ktc_ratio (noise), offset_mv, lag_exponent, trip_delay_ns and trip_misses (comparator), level_error_mv, read_gain_error_pct, white_margin_lsb, kickback_mv, read_change_mv and read_misses (read) |
+| `dampix predict [--corner all] [--workers N]` | holds the predictions against ngspice (DC gain 3 dB, node voltages 30 mV, switch on-resistance and time constant 25 %, sigma per update 3 % and supply current 10 % against the kernel bench, sigma of V_Q 20 % against 40 seeds, CDS gain 0.005 and full-scale charge 10 % against the cds bench, follower swing 10 % and the clamp's step 25 % against the pixel bench, follower gain 2 % against a .dc sweep, auto-zero offset 1 mV against the comparator bench) and exits 1 on any miss |
+| `dampix measure diffusion\|kernel\|cds\|pixel\|noise\|comparator\|read OUTPUT` | reads what ngspice printed for a bench and prints its figures: node_error_pct (diffusion), weight_ratio and sigma_one_update (kernel), gain_error_pct, sf_gain and dark_mv (cds), after_overrange_gain_error_pct, overrange_node_v, brightest_node_v, clamp_step_v and sf_swing_v (pixel, with the follower sweep read from beside OUTPUT), input_noise_uv and ktc_ratio (noise), offset_mv, lag_exponent, trip_delay_ns and trip_misses (comparator), level_error_mv, read_gain_error_pct, white_margin_lsb, kickback_mv, read_change_mv and read_misses (read) |
 | `dampix netlist` | renders cell schematics and bench decks into `build/` from the sizing |
 | `dampix layout` | builds the device library and the cell layouts into `build/gds/` |
 | `dampix handcalc [--corner tt] [--sizing build/sizing.json]` | holds the gain bench's DC gain against a hand calculation from the operating point |
