@@ -163,7 +163,8 @@ def _gaps(windows, end):
 def read_samples(text, plan=CDS_WRITES):
     """{(pass, pixel, quantity): volts} of every sample that a bench of the plan printed; a sample
     that the plan does not hold fails, as one that it holds and the bench did not print."""
-    wanted = {(name, pixel, quantity) for name, pixel, _ in writes(plan) for quantity in QUANTITIES}
+    ordered = [(name, pixel, quantity) for name, pixel, _ in writes(plan) for quantity in QUANTITIES]
+    wanted = set(ordered)
     found = {}
     for line in text.splitlines():
         match = SAMPLE.match(line)
@@ -176,7 +177,7 @@ def read_samples(text, plan=CDS_WRITES):
         if key not in wanted:
             raise CdsError(f"sample s_{key[0]}_{key[1]}_{key[2]} is not a write of this bench")
         found[key] = value
-    missing = sorted(wanted - found.keys(), key=lambda key: (PASSES + (BRIGHT,)).index(key[0]))
+    missing = [key for key in ordered if key not in found]
     if missing:
         name, pixel, quantity = missing[0]
         raise CdsError(f"{len(missing)} samples missing, the first s_{name}_{pixel}_{quantity}")

@@ -22,14 +22,18 @@ from pathlib import Path
 
 from dampix import cds, diffusion, noise, render, runner, spec as specification
 
-# (name, maximum step ns, options); the last two are tight references, one for each integration method
+# (name, maximum step ns, options, samples as time points); the last two are tight references, one
+# for each integration method
 CDS_STEPS = [
-    ("bench", render.WRITE_STEP_NS, render.WRITE_OPTIONS),
-    ("5 ns", 5, "method=gear reltol=1e-4"),
-    ("20 ns", 20, "method=gear reltol=1e-4"),
-    ("earlier", 2, ""),
-    ("reference", 10, "method=gear reltol=1e-5 chgtol=1e-17"),
-    ("trapezoidal reference", 1, "reltol=1e-4 chgtol=1e-17"),
+    ("bench", render.WRITE_STEP_NS, render.WRITE_OPTIONS, True),
+    ("5 ns", 5, "method=gear", True),
+    ("20 ns", 20, "method=gear", True),
+    ("samples interpolated", 10, "method=gear", False),
+    ("reltol 1e-4", 10, "method=gear reltol=1e-4", True),
+    ("chgtol 1e-17", 10, "method=gear chgtol=1e-17", True),
+    ("earlier", 2, "", False),
+    ("reference", 10, "method=gear reltol=1e-5 chgtol=1e-17", True),
+    ("trapezoidal reference", 1, "reltol=1e-4 chgtol=1e-17", True),
 ]
 
 # (name, settings); each after the bench changes one choice back to the whole deck's, and the
@@ -41,6 +45,7 @@ DIFFUSION_STEPS = [
     ("1 ns print step", render.DIFFUSION_SETTINGS | {"print_step": 1}),
     ("150 ns write", render.DIFFUSION_SETTINGS | {"write_ns": diffusion.WRITE_NS}),
     ("default chgtol", render.DIFFUSION_SETTINGS | {"options": ""}),
+    ("reltol 1e-4", render.DIFFUSION_SETTINGS | {"options": "reltol=1e-4 chgtol=1e-15"}),
     ("earlier", render.DIFFUSION_WHOLE | {"options": ""}),
     ("reference", render.DIFFUSION_WHOLE | {"max_step": 2, "print_step": 2,
                                              "options": "method=gear reltol=1e-5 chgtol=1e-17"}),
@@ -75,11 +80,12 @@ def steps(spec, sizing, runs, workers, corner, bench, only=None):
     at = render.corners()[corner]
     jobs = []
     if bench == "cds":
-        for name, step, options in CDS_STEPS:
+        for name, step, options, marks in CDS_STEPS:
             if only and name not in only:
                 continue
-            deck = render.cds_bench(spec, sizing, at, ".", True, max_step=step, options=options)
-            folder = folder_with_cells(runs / f"cds_{corner}_{step}ns_{options.replace(' ', '_') or 'default'}", sizing)
+            deck = render.cds_bench(spec, sizing, at, ".", True, max_step=step, options=options, marks=marks)
+            label = f"{step}ns_{options.replace(' ', '_') or 'default'}{'' if marks else '_interpolated'}"
+            folder = folder_with_cells(runs / f"cds_{corner}_{label}", sizing)
             jobs.append(((deck.replace(".endc", "rusage all\n.endc"), folder, "cds"), name))
     else:
         for name, settings in DIFFUSION_STEPS:

@@ -250,6 +250,13 @@ def test_a_plan_without_the_middle_pixel_has_no_follower_gain():
         cds.figures(printed(plan=plan), 1.0, VREF, plan)
 
 
+def test_the_first_missing_sample_is_named_in_the_plan_order():
+    text = "\n".join(line for line in printed().splitlines()
+                     if not line.startswith(("s_dark_3_pd1", "s_dark_3_node", "s_light_1_sf0")))
+    with pytest.raises(cds.CdsError, match="3 samples missing, the first s_dark_3_pd1"):
+        cds.figures(text, 1.0, VREF)
+
+
 def test_a_sample_of_another_plan_fails():
     with pytest.raises(cds.CdsError, match="not a write of this bench"):
         cds.figures(printed(plan=cds.WHOLE_WRITES), 1.0, VREF)

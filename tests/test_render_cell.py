@@ -328,11 +328,24 @@ def test_whole_deck_samples_every_write_and_sweeps_through_pixel_1(whole_deck):
     assert re.search(r"(?m)^Rforce pd1 force 1e15$", whole_deck)
 
 
-def test_write_decks_share_the_bench_time_step_and_tolerance(cds_deck, pixel_deck, whole_deck):
+def test_write_decks_share_the_bench_time_step_and_method(cds_deck, pixel_deck, whole_deck):
     for deck in (cds_deck, pixel_deck, whole_deck):
-        assert re.search(r"(?m)^option method=gear reltol=1e-4$", deck)
+        assert re.search(r"(?m)^option method=gear$", deck)
         assert re.search(r"(?m)^tran 10n \S+n 0 10n$", deck)
     assert re.search(r"(?m)^tran 10n 15000(\.0)?n 0 10n$", cds_deck)
+
+
+def test_every_sample_time_is_a_corner_of_the_mark_source(cds_deck, pixel_deck):
+    for deck in (cds_deck, pixel_deck):
+        times = {float(time) for time in re.findall(r"(?m)^meas tran \S+ find v\(\S+\) at=(\S+)n$", deck)}
+        marks = re.search(r"(?m)^Vmark mark 0 pwl\((.*)\)$", deck)[1].split()
+        corners = {float(time.rstrip("n")) for time in marks[0::2]}
+        assert times and times <= corners and set(marks[1::2]) == {"0"}
+
+
+def test_without_marks_the_samples_are_interpolated(sized):
+    deck = render.cds_bench(specification.load(), sized, render.corners()["tt"], ".", True, marks=False)
+    assert "Vmark" not in deck and "meas tran s_dark_1_node" in deck
 
 
 def test_an_unknown_cds_study_fails(sized):
@@ -355,7 +368,7 @@ def test_measure_cds_on_a_recorded_run(capsys):
 
     assert cli.main(["measure", "cds", str(CASES / "cds_tt.out")]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(printed["gain_error_pct"]) == pytest.approx(-0.0759, abs=0.0005)
+    assert float(printed["gain_error_pct"]) == pytest.approx(0.0749, abs=0.0005)  # pixel 3
 
     # pixel 1 by hand from the printed samples
     text = (CASES / "cds_tt.out").read_text()

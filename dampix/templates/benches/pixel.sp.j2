@@ -7,7 +7,7 @@ dampix pixel bench: an over-range write, the dim pixel right after it, the brigh
 
 {{ array.pixel_periphery(sink, clamp, follower, sf_bias_ua, replica_na, clamp_drop_v, copies) }}
 
-{{ write.controls(vref, lines, light, sweep_pixel) }}
+{{ write.controls(vref, lines, light, sweep_pixel, marks) }}
 
 {{ array.cells_of(instances, load_ff) }}
 

@@ -4,7 +4,15 @@
 {% endfor %}
 {% endmacro %}
 
-{% macro controls(vref, lines, light, sweep_pixel) %}
+{% macro controls(vref, lines, light, sweep_pixel, marks) %}
+{% if marks %}
+* SAMPLE TIMES
+* A source whose corners fall on every sample time makes each one a time point of its own, so that
+* no sample is interpolated between time points while the follower still settles.
+Vmark mark 0 {{ marks }}
+Rmark mark 0 1
+
+{% endif %}
 * CONTROL LINES
 Von on 0 {vdd}
 Vvref vref 0 {{ vref }}

@@ -119,15 +119,12 @@ about 87 time constants in a phase at ss_hot.
 
 Both benches run 2x2 cells (4x4 pixels) with mirror edges, the bias lines from kit-transistor
 mirrors on `avdd`, each cell's `avdd` pin through its own 0 V source, 50 fF on each `cmp`, and
-`vpl` from four copies of the stage auto-zeroed on the cells' bias lines and buffered by an ideal
-source. Each cell's stage stays in auto-zero, its photodiodes stay in reset, its source follower
-is off (`sfb` at 0 V) and C's left plate sits on a ramp line at 0 V. The maximum time step is 2 ns, and the pwl edges are
-time points of their own. The step was chosen from runs of the diffusion bench at tt on this
-machine: maximum steps of 0.1 ns, 0.2 ns, 0.5 ns, 1 ns and 2 ns, and 2 ns or 0.2 ns with reltol
-1e-4 or Gear integration, read node_error_pct between 0.22 % and 0.27 % and moved the sampled
-nodes by up to 0.65 mV against each other, with no trend toward the finer steps. That spread is
-the integration's, not the circuit's; it is small against the 1 % limit, and the 2 ns step takes
-8 s where 0.1 ns takes 90 s. The kernel bench's weight ratio moves by 0.1 % from 2 ns to 0.2 ns.
+`vpl` from one auto-zeroed replica of the stage, drawn four times wider on the cells' bias lines
+and buffered by an ideal source. Each cell's stage stays in auto-zero, its photodiodes stay in
+reset, its source follower is off (`sfb` at 0 V) and C's left plate sits on a ramp line at 0 V.
+The pwl edges are time points of their own. The kernel bench writes for 150 ns at a 2 ns maximum
+step. The diffusion bench, which runs 43 times a sign-off, writes for 75 ns at a 10 ns maximum
+step and print step, with a charge tolerance of 1e-15 C (see "Time step and tolerance" below).
 
 - kernel (`dampix/templates/benches/kernel.sp.j2`): every pixel is written to 0.5 V through its
   reference switch, then the inner pixel (1, 1) alone to 1.5 V, and one phi2 phase follows. It
@@ -185,6 +182,35 @@ The vertical fault is caught only by the step between rows, so both orientations
 plan's estimates from the network model were 3.7 % for ce_enlarged and 0.47 % and 2.1 % for
 ce_vertical; the schematic adds the switches' charge and its 1 % ratio offset to them.
 
-Run alone on one thread on this machine (8 cores, idle), a diffusion run of 2.1 us took 8 s at
-tt, 10 s at ff_cold and 16 s at ss_hot, and a kernel run about 3 s. On the 2-core CI run the spec check (3 corners, 40 samples and the gain
-bench) took 234 s and the faults check 65 s, and `.ci/run` ended after 465 s.
+## Time step and tolerance
+
+ngspice's default charge tolerance (chgtol) is 1e-14 C, about twenty times the channel charge of
+an exchange switch, so at the default the step control never looks at the switches' charge. The
+diffusion bench then read node_error_pct 0.037 % (tt) and 0.045 % (ss_hot) below two tight
+references, one for each integration method, which agree with each other within 0.001 %. With
+chgtol at 1e-15 C it lies 0.002 % above them at tt and 0.013 % below at ss_hot, for a quarter
+more time points. At ff_cold every setting short of the references reads about 0.027 % above
+them. The 10 ns step costs at most 0.004 % against 2 ns, and the print step and the shorter
+write cost nothing: the written levels settle within 0.1 mV of the 150 ns write at ss_hot. Runs of
+`.venv/bin/python doc/write_studies.py steps --bench diffusion --corner CORNER` at the commit
+that made the bench lean, on this machine with other runs beside them, in percent of the step,
+the larger orientation:
+
+| Settings | tt | ss_hot | ff_cold | time points at tt |
+| --- | ---: | ---: | ---: | ---: |
+| 10 ns step and print step, chgtol 1e-15, 75 ns write (the bench) | 0.2697 | 0.2459 | 0.3065 | 1631 |
+| the same with a 2 ns step | 0.2655 | 0.2484 | 0.3060 | 2204 |
+| the same with a 1 ns print step | 0.2697 | 0.2459 | 0.3065 | 1634 |
+| the same with a 150 ns write | 0.2697 | 0.2459 | 0.3065 | 1646 |
+| the same at the default chgtol | 0.2318 | 0.2139 | 0.3075 | 1283 |
+| 2 ns step, 1 ns print step, chgtol 1e-15, 150 ns write (the whole deck) | 0.2655 | 0.2481 | 0.3059 | 2283 |
+| the same at the default chgtol (the earlier bench) | 0.2302 | 0.2135 | 0.3007 | 1945 |
+| Gear, reltol 1e-5, chgtol 1e-17, 2 ns (reference) | 0.2684 | 0.2592 | 0.2803 | 17193 |
+| trapezoidal, reltol 1e-4, chgtol 1e-17, 1 ns (reference) | 0.2679 | 0.2591 | 0.2795 | 7677 |
+
+The whole deck is the earlier transient at the bench's tolerance. `tests/test_diffusion.py` holds
+the bench against it within 0.02 % of the step on the recorded runs of `tests/cases/write`: 0.2697 %
+against 0.2655 % at tt, 0.3269 % against 0.3281 % and 0.3139 % against 0.3196 % in two mismatch
+samples. Trapezoidal integration at reltol 1e-4 with chgtol 1e-15 comes within 0.005 % of the
+references at ss_hot and ff_cold, but at twice the time points, which the budget cannot carry
+(the note "CI budget"). A lone run at tt takes DIFF_LONE s, against 22.8 s for the earlier bench.

@@ -130,36 +130,90 @@ current.
   bench's buffer is ideal, so the drive that a real buffer needs (the coupled current of the
   clamps it serves) is the periphery's to size.
 
-## cds bench
+## cds and pixel benches
 
-One cell, its bias lines from kit-transistor mirrors on the cell's `avdd`, `vpl` from four
-auto-zeroed copies of the stage, `vab` from the replica clamp, and 50 fF on `cmp`. Every pixel is
-written once in the dark and once under light, the four in turn, and the over-range pixel once
-more at the brightest light. The light falls on all four photodiodes in every lit write, at 50 %,
-twice full scale, 10 % and 90 % (pixels 1 to 4). The over-range photodiode 2 is lit from the
-start of each write through t1, as a bright scene would be, so it leaves reset already lit and
-sits on its clamp when it is written. The dim pixel 3 is written right after it, so that a write
-that remembers the previous one shows. Before the transient the SF is swept through photodiode
-1, which a resistor of 1 ohm forces (10^15 ohm in the transient). The maximum time step is 2 ns.
-At tt a 1 ns step moved no gain error by more than 0.002 points.
+Both benches drive one cell, with its bias lines from kit-transistor mirrors on the cell's `avdd`,
+`vpl` from an auto-zeroed replica of the stage drawn four times wider, `vab` from the replica
+clamp, and 50 fF on `cmp`. A pixel is written once in the dark and once under light, and in a lit
+write every photodiode that the bench writes is lit, at 50 %, twice full scale, 10 % and 90 %
+(pixels 1 to 4). A pixel that a bench never writes stays on `vref` with its plate on `vpl` and its
+photodiode dark.
 
-| Figure | Definition |
-| --- | --- |
-| gain_error_pct | for the pixels in the span (1, 3 and 4), the step of the node between the dark and the lit write over the step of the SF drop (t0 to t1) between them, divided by the specified CDS gain, less 1, times 100; the value of largest magnitude, with its sign |
-| sf_gain | SF drop over photodiode drop in the lit write of pixel 1 (50 %) |
-| sf_swing_v | SF output with its gate on the supply, less the lowest output from which its incremental gain stays at 80 % or more of its gain there (the sweep) |
-| dark_mv | node after a dark write less `vref`, the largest of the four pixels, with its sign |
-| dark_rate_mv_per_us | the largest SF drop of a dark write, times the CDS gain, over t1 - t0 |
-| overrange_node_v | node after the lit write of pixel 2 (twice full scale) |
-| brightest_node_v | node after the last write of pixel 2 (`pixel.brightest` full scales) |
-| clamp_step_v | photodiode 2 at t1 in its lit write less the same at the brightest light |
+- cds (43 runs a sign-off: the corners and the 40 mismatch samples) writes only the pixels whose
+  gain error the rows read, in the order dark 1, dark 3, dark 4, light 1, light 3, light 4.
+- pixel (the three corners) writes dark 2, dark 3, light 2, light 3 and bright 2. The over-range
+  photodiode 2 is lit from the start of each lit write through t1, as a bright scene would be, so
+  it leaves reset already lit and sits on its clamp when it is written. The dim pixel 3 is
+  written right after it, because only that write catches a write that remembers the one before
+  (-7.7 % at ss_hot with t0 at 400 ns). The last write takes pixel 2 at the brightest light.
+  Before the transient the SF is swept through photodiode 2, which a resistor of 1 ohm forces
+  (10^15 ohm in the transient).
+
+| Figure | Bench | Definition |
+| --- | --- | --- |
+| gain_error_pct | cds | for pixels 1, 3 and 4, the step of the node between the dark and the lit write over the step of the SF drop (t0 to t1) between them, divided by the specified CDS gain, less 1, times 100; the value of largest magnitude, with its sign |
+| sf_gain | cds | SF drop over photodiode drop in the lit write of pixel 1 (50 %) |
+| dark_mv | cds | node after a dark write less `vref`, the largest of the three pixels, with its sign |
+| dark_rate_mv_per_us | cds | the largest SF drop of a dark write, times the CDS gain, over t1 - t0 |
+| after_overrange_gain_error_pct | pixel | the gain error of pixel 3, written right after the over-range pixel |
+| overrange_node_v | pixel | node after the lit write of pixel 2 (twice full scale) |
+| brightest_node_v | pixel | node after the last write of pixel 2 (`pixel.brightest` full scales) |
+| clamp_step_v | pixel | photodiode 2 at t1 in its lit write less the same at the brightest light |
+| sf_swing_v | pixel | SF output with its gate on the supply, less the lowest output from which its incremental gain stays at 80 % or more of its gain there (the sweep) |
 
 Each pixel's gain is taken against its own dark write, so that its dark current and the
-injection of its switches cancel. `dampix measure cds` reads these from what ngspice printed and
-from the sweep file that the deck writes beside it. The configuration holds overrange_node_v and
-brightest_node_v between `vref` + 1.0 V and `vref` + 1.2 V (1.5 V to 1.7 V) at every corner, as
-two stretch rows of its own with a goal on each. The upper bound keeps a saturated pixel inside
-the read's range, and the lower one keeps a bright pixel from reading darker than white.
+injection of its switches cancel. `dampix measure cds` and `dampix measure pixel` read these from
+what ngspice printed, the second also from the sweep file that the deck writes beside it. The
+configuration holds overrange_node_v and brightest_node_v between `vref` + 1.0 V and `vref` + 1.2 V
+(1.5 V to 1.7 V) at every corner, and after_overrange_gain_error_pct within the cds row's 2 %, as
+stretch rows of their own with a goal on each. The upper bound of the nodes keeps a saturated
+pixel inside the read's range, and the lower one keeps a bright pixel from reading darker than
+white.
+
+### Against the whole deck
+
+The study deck `cds_bench(study="whole")` writes as the two benches did when they were one: every
+pixel dark, then every pixel lit, then pixel 2 at the brightest light, after the sweep through
+photodiode 1. With the same settings and mismatch draws, the lean benches agree with it within
+0.003 points, well inside the 0.02 points that `tests/test_cds.py` holds on the recorded runs of
+`tests/cases/write`:
+
+| Run | cds gain_error_pct | whole deck | pixel 1, 3, 4 at most apart |
+| --- | ---: | ---: | ---: |
+| tt | -0.0759 % | -0.0759 % | 0.0014 |
+| sample 1 | -0.1778 % | -0.1777 % | 0.0024 |
+| sample 2 | -0.0866 % | -0.0866 % | 0.0018 |
+
+The pixel bench at tt reads after_overrange_gain_error_pct +0.0344 % against +0.0352 % in the
+whole deck, and its nodes, clamp step and swing agree within 0.1 mV. Pixel 3 read +0.0366 % after
+pixel 1 in the cds bench at tt and +0.0344 % after the over-range pixel 2, so with t0 at 900 ns
+the write keeps no measurable memory of a saturated pixel.
+
+### Time step and tolerance
+
+The three benches integrate with Gear's method at a 10 ns maximum step and print step and a
+relative tolerance of 1e-4. The earlier cds bench ran the trapezoidal rule at a 2 ns step and
+ngspice's default tolerances, and its gain errors then sat 0.02 to 0.30 points from two tight
+references, one for each method (Gear at 1e-5 with a charge tolerance of 1e-17 C, and the
+trapezoidal rule at 1e-4 and 1e-17 C with a 1 ns step). At the bench's settings they lie within
+0.055 points of the references at tt and ss_hot and within 0.09 points at ff_cold, where the dim
+pixel 3 (a 0.1 V signal, so 0.09 points is 90 uV at the node) is the least settled of them. The
+two references agree within 0.04 points of each other. Runs of
+`.venv/bin/python doc/write_studies.py steps --bench cds --corner CORNER` at the commit that made
+the benches lean, on this machine with other runs beside them:
+
+| Settings | tt: pixels 1, 3, 4 | ss_hot | ff_cold | time points at tt |
+| --- | --- | --- | --- | ---: |
+| Gear, 1e-4, 10 ns (the benches) | -0.029, +0.037, -0.076 | +0.022, +0.044, -0.004 | -0.010, +0.211, -0.100 | 3010 |
+| Gear, 1e-4, 5 ns | -0.029, +0.035, -0.077 | +0.022, +0.043, -0.006 | -0.011, +0.210, -0.098 | 4422 |
+| Gear, 1e-4, 20 ns | -0.025, +0.043, -0.073 | +0.032, +0.056, +0.001 | -0.008, +0.211, -0.095 | 2360 |
+| trapezoidal, default, 2 ns (earlier) | -0.067, -0.054, -0.113 | +0.007, +0.015, -0.026 | -0.154, -0.142, -0.176 | 8210 |
+| Gear, 1e-5, chgtol 1e-17, 10 ns | -0.007, +0.091, -0.056 | +0.028, +0.053, -0.003 | +0.019, +0.120, -0.070 | 11889 |
+| trapezoidal, 1e-4, chgtol 1e-17, 1 ns | -0.000, +0.083, -0.057 | +0.024, +0.058, -0.005 | +0.019, +0.156, -0.076 | 18704 |
+
+The 20 ns step moves pixel 3 by 0.015 points against the whole deck at tt, which is why the
+benches keep 10 ns. A lone run at tt takes CDS_LONE s (cds) and PIXEL_LONE s (pixel), against 35 s for
+the earlier bench.
 
 The kit's `dantenna` model draws about 0.5 nA at 3.3 V on 64 um2 from its soft-breakdown fit
 (8 pA/um2), which discharges a dark photodiode by 8 mV/us to 20 mV/us. That sets dark_mv in the
