@@ -137,44 +137,38 @@ def sf_gain_of(folder, sizing, name):
         raise PredictError(f"{path}: {error}") from None
 
 
+def _figures_of(path, bench, measure, error, sweep=False):
+    """What measure reads from a bench's output (and its sweep file), with a failure named."""
+    path = Path(path)
+    try:
+        texts = [path.read_text()] + ([(path.parent / render.SWEEP_FILE).read_text()] if sweep else [])
+    except (OSError, UnicodeDecodeError) as found:
+        raise PredictError(f"{bench} bench: {found}") from None
+    try:
+        return measure(*texts)
+    except error as found:
+        raise PredictError(f"{path}: {found}") from None
+
+
 def cds_figures_of(folder, spec):
     """The cds bench's figures, from what it printed."""
-    path = Path(folder) / "cds.out"
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PredictError(f"cds bench: {error}") from None
-    try:
-        return cds.figures(text, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
-    except cds.CdsError as error:
-        raise PredictError(f"{path}: {error}") from None
+    return _figures_of(Path(folder) / "cds.out", "cds",
+                       lambda text: cds.figures(text, spec["capacitors"]["cds_gain"], spec["signal"]["vref"]),
+                       cds.CdsError)
 
 
 def pixel_figures_of(folder, spec):
     """The pixel bench's figures, from what it printed and its sweep file."""
-    folder = Path(folder)
-    try:
-        text = (folder / "pixel.out").read_text()
-        sweep = (folder / render.SWEEP_FILE).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PredictError(f"pixel bench: {error}") from None
-    try:
-        return cds.pixel_figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
-    except cds.CdsError as error:
-        raise PredictError(f"{folder / 'pixel.out'}: {error}") from None
+    return _figures_of(Path(folder) / "pixel.out", "pixel",
+                       lambda text, sweep: cds.pixel_figures(text, sweep, spec["capacitors"]["cds_gain"],
+                                                             spec["signal"]["vref"]),
+                       cds.CdsError, sweep=True)
 
 
 def comparator_offset_of(folder, spec):
     """offset_mv of the comparator bench, from what it printed."""
-    path = Path(folder) / "comparator.out"
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PredictError(f"comparator bench: {error}") from None
-    try:
-        return comparator.measure(text, spec)["offset_mv"]
-    except comparator.ComparatorError as error:
-        raise PredictError(f"{path}: {error}") from None
+    return _figures_of(Path(folder) / "comparator.out", "comparator",
+                       lambda text: comparator.measure(text, spec)["offset_mv"], comparator.ComparatorError)
 
 
 def implied_full_scale(sizing, spec, figures):

@@ -365,7 +365,8 @@ the same way (34 runs) and found two more faults. The runs were kept outside the
      - t0 lies 900 ns after the start of the write. The bench writes the 10 % pixel right after
        the over-range one. The second reviewer found at most 0.04 mV of memory after 90 %, twice
        and 20 times full scale at every corner.
-     - spec:cds_gain_error, pixel 3 of the cds bench
+     - The goal on spec:after_overrange_gain_error, pixel 3 of the pixel bench (until the lean
+       benches, pixel 3 of the cds bench under spec:cds_gain_error)
      - Yes, on the schematic
    * - The clamp line did not follow the corner. The replica held its source at a drop computed
        at tt, so at ss_hot the clamp sat 57 mV above white and took 3.2 % of a white pixel's
@@ -852,3 +853,111 @@ own zero-slope error of the middle level lies 0.087 mV below the reference at ff
 above it at ss_hot. The cell without auto-zero reads -280.8 mV (tt), -295.5 mV (ss_hot) and
 -240.7 mV (ff_cold) with every read missing its window and the exponent held at 0.4, so it still
 fails comparator_offset_corners at every corner.
+
+
+Lean write and diffusion benches
+--------------------------------
+
+The plan's fifth round found that a lean cds bench would drop the only write that catches a write
+remembering the one before (its finding 3), and that the CI budget would not close on the extracted
+cell (its finding 5). The change split the cds bench into the cds bench, which writes only the
+pixels that its rows read, and a pixel bench at the three corners, and made the diffusion bench
+lean. One reviewer with no part in it was given the requirements, the plan and the change, and
+worked it with ngspice: t0 moved to 400 ns and 500 ns at the three corners, the lean decks against
+the whole decks at ss_hot and ff_cold, the deck settings against tighter ones at the three corners
+and in four mismatch samples, and the faults ce_enlarged and ce_vertical on the lean diffusion
+bench. The runs were kept outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 32 18 6
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - A cds bench that writes only the pixels of its rows drops the dim pixel written right after
+       a saturated one, the only write that catches a write remembering the one before (-7.7 % at
+       ss_hot with t0 at 400 ns; the plan's fifth round, finding 3).
+     - Blocks cds_gain_error
+     - The pixel bench writes the dim pixel 3 right after the over-range pixel 2 and prints its
+       gain error, which a stretch row and its goal hold within 2 % at the three corners. With t0
+       at 400 ns the pixel bench read -8.33 % at ss_hot. With t0 at 500 ns it read -2.74 % at
+       ss_hot, while the lean cds bench read -1.65 %, -0.43 % and +0.12 % at the three corners and
+       would have passed.
+     - The goal on spec:after_overrange_gain_error, and the pixel bench against the whole deck
+       (``tests/test_cds.py``)
+     - Yes, on the schematic
+   * - The moved t0 now fails a goal, not the binding cds_gain_error row. Sign-off still fails,
+       because goals gate, but no planted fault shows it.
+     - Minor
+     - A fault that moves t0 would hold it in sign-off's faults check. It is not planted in this
+       change, which the closing note says.
+     - The reviewer's runs above
+     - No
+   * - Lean benches at 60 % of the spec step plus a ripple bench already pass its 3000
+       processor-seconds on the schematic, and the spec step would read 35 to 41 minutes on 2 cores
+       with the extracted cell and the 4x4 network (the plan's fifth round, finding 5).
+     - Blocks CI
+     - The cds bench writes six times instead of nine and sweeps nothing, and the pixel bench runs
+       at the corners only. The diffusion bench takes a 10 ns step and print step and a 75 ns
+       write. The replica followers of the clamp line were already single devices with m=16,
+       which the kit's mismatch model scales as one device of 16 times the area.
+     - The note "CI budget"
+     - Yes; the diffusion bench stays above its allowance
+   * - ``make test`` failed on the change: the recorded run of the earlier cds bench no longer
+       parsed, and a test still expected the cds bench to read a sweep file.
+     - Blocks CI
+     - The lean cds bench and the pixel bench are recorded at tt, the measure tests read them, and
+       the tests of a missing sweep moved to the pixel bench.
+     - ``tests/test_render_cell.py``, ``tests/test_predict.py``
+     - Yes
+   * - The decks and the recordings' configuration said that the tests hold the lean benches
+       against the whole decks, but no recording or test existed.
+     - Wrong claim
+     - The cds, pixel and diffusion benches and both whole decks are recorded at tt and in two
+       mismatch samples (``tests/cases/write``). The tests hold the gain errors within 0.02 points,
+       the pixel bench's nodes within 1 mV and node_error_pct within 0.02 % of the step. The lean
+       decks read within 0.003 points (cds), 0.001 points (pixel) and 0.006 % (diffusion) of them.
+     - ``tests/test_cds.py``, ``tests/test_diffusion.py``
+     - Yes
+   * - The reviewed settings (Gear, reltol 1e-4, 10 ns) read the gain errors up to 0.094 points
+       from a tight reference at ff_cold and 0.125 points in a mismatch sample at tt, where the
+       bench read 0.301 % against 0.426 %, too low in magnitude. The agreement with the whole deck
+       cannot show this, because both share the settings.
+     - Wrong figure
+     - Every sample time is a time point of its own, because the follower still settles at t0 and
+       interpolation between time points 10 ns apart moved pixel 3 by up to 0.2 points. At
+       ngspice's default tolerance the benches lie within 0.041 points of two tight references at
+       tt and ss_hot, 0.061 points at ff_cold and 0.037 points in four mismatch samples, at 2498
+       time points against 3010. A charge tolerance of 1e-17 C comes closer by about 0.02 points
+       at half again the cost.
+     - The study in the note "Pixel, source follower and CDS write"
+     - Yes
+   * - The decks stated 35 s a run, and no table counted the pixel bench's three runs.
+     - Minor
+     - The decks state the measured time, and the note "CI budget" gives every bench's runs and
+       processor-seconds.
+     - The note "CI budget"
+     - Yes
+   * - The notes, a row of this review and the pending list still described the earlier cds and
+       diffusion benches and their figures.
+     - Minor
+     - Updated with the figures of the clean-clone CI run named in each note.
+     - The notes "Pixel, source follower and CDS write" and "Exchange network of dampix_cell"
+     - Yes
+   * - A missing sample was named in an order that changed from run to run.
+     - Minor
+     - The first missing sample is named in the plan's order.
+     - ``tests/test_cds.py``
+     - Yes
+   * - The diffusion bench reads 0.3065 % at ff_cold against 0.2803 % at tight settings, and the
+       deck stated its spread at tt only.
+     - Minor, on the safe side
+     - The note gives the bench against two tight references at the three corners. A charge
+       tolerance of 1e-15 C brings tt and ss_hot within 0.013 % of them, and ff_cold stays about
+       0.027 % high.
+     - The note "Exchange network of dampix_cell"
+     - Yes
+

@@ -18,8 +18,9 @@ each state back against the ramp. The comparator bench holds its offset to the s
 corners and mismatch, and the read bench runs the write-and-read pattern of the four states at the
 corners (the note "Read and conversion of dampix_cell"). It holds the paper's equations 6 to 14
 (`dampix.equations`) and a phase-by-phase model of the exchange network (`dampix.network`, with its
-measurements in `dampix.kernel`, described in the note "Network model"). The supply ripple bench and
-the cell's layout follow.
+measurements in `dampix.kernel`, described in the note "Network model"). The note "CI budget"
+gives every sign-off bench's runs and processor-seconds. The supply ripple bench and the cell's
+layout follow.
 
 ## Setting up
 

@@ -147,36 +147,41 @@ planted error in the sigma equation cannot cancel in `dampix predict`.
 
 ## Results
 
-The figures below are from the CI run of the commit "Exchange network of dampix_cell with its
-kernel and diffusion benches" on a clean clone restricted to 2 cores: signoff's spec and faults
-checks on the schematic, and `dampix predict` for the kernel bench.
+The diffusion figures below are from the clean-clone CI run on 2 cores of the commit "Write benches
+integrate with Gear at ngspice's default tolerance and take every sample time as a time point of
+its own; missing samples are named in the plan's order; recorded runs of the new decks" (signoff's
+spec and faults checks on the schematic), and the kernel figures from `dampix predict` in the CI run
+of the commit "Exchange network of dampix_cell with its kernel and diffusion benches".
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 | --- | ---: | ---: | ---: | --- |
-| node_error_pct, step between columns | 0.230 % | 0.214 % | 0.301 % | |
-| node_error_pct, step between rows | 0.230 % | 0.214 % | 0.301 % | |
-| node_error_pct (diffusion_error) | 0.230 % | 0.214 % | 0.301 % | at most 1.0 % |
-| idd_ua, four cells in two windows (idd_diffusion) | 0.997 to 0.998 uA | 0.997 to 0.998 uA | 0.997 to 0.998 uA | at most 2.0 uA |
+| node_error_pct, either orientation (diffusion_error) | 0.270 % | 0.246 % | 0.307 % | at most 1.0 % |
+| idd_ua, four cells in two windows (idd_diffusion) | 0.999 to 1.000 uA | 1.002 to 1.003 uA | 0.998 uA | at most 2.0 uA |
 | weight_ratio (kernel) | 7.421 | 7.421 | 7.398 | |
 | sigma_one_update against 0.4981 predicted | 0.4995 | 0.4995 | 0.4999 | 3 % |
 
-Over 40 mismatch samples at tt (diffusion_error_mc) node_error_pct lies between 0.248 % and
-0.355 %, with a mean of 0.279 % and a sigma of 0.023 %. The error at the nominal corners comes
-mostly from the missing wiring, which leaves the schematic's ratio at 7.42 instead of 7.5 (alpha
-1 % high), and from the signal-dependent part of the switches' channel charge. In the tt run of the kernel bench by
-`dampix predict`, the write lands 26 mV below a 0.5 V line and 17 mV below a 1.5 V one, which the
-diffusion measurement takes in, because the model starts from the sampled nodes.
+Over 40 mismatch samples at tt (diffusion_error_mc) node_error_pct lies between 0.285 % and
+0.416 %, with a mean of 0.335 % and a sigma of 0.026 %. With the earlier bench's default charge
+tolerance the same samples read 0.245 % to 0.332 %, about 0.05 % lower, as the corners did. The
+error at the nominal corners comes mostly from the missing wiring, which leaves the schematic's
+ratio at 7.42 instead of 7.5 (alpha 1 % high), and from the signal-dependent part of the switches'
+channel charge. In the tt run of the kernel bench by `dampix predict`, the write lands 26 mV below a
+0.5 V line and 17 mV below a 1.5 V one, which the diffusion measurement takes in, because the model
+starts from the sampled nodes.
 
 The supply current is that of the gain stage in auto-zero, whose source copies the bench's 1 uA
 reference. `dampix predict` holds it at 10 % against the mean of the four cells over the update of
 the kernel bench (0.997 uA to 0.998 uA at the three corners).
 
-| Fault | Step between columns | Step between rows | Caught by |
-| --- | ---: | ---: | --- |
-| ce_enlarged, every C_E drawn 30 % wider | 3.82 % to 3.88 % | 3.82 % to 3.88 % | spec:diffusion_error |
-| ce_vertical, north and south C_E drawn 12 % wider | 0.26 % to 0.28 % | 2.26 % to 2.34 % | spec:diffusion_error |
-| sigma_log, log10 in equation 10 | | | `dampix predict`: 0.7559 against 0.4995 (+51 %) |
-| sigma_log2, log2 in equation 10 | | | `dampix predict`: 0.4147 against 0.4995 (-17 %) |
+| Fault | node_error_pct, the larger orientation | Caught by |
+| --- | ---: | --- |
+| ce_enlarged, every C_E drawn 30 % wider | 3.84 % to 3.90 % | spec:diffusion_error |
+| ce_vertical, north and south C_E drawn 12 % wider | 2.29 % to 2.36 % (the step between rows) | spec:diffusion_error |
+| sigma_log, log10 in equation 10 | | `dampix predict`: 0.7559 against 0.4995 (+51 %) |
+| sigma_log2, log2 in equation 10 | | `dampix predict`: 0.4147 against 0.4995 (-17 %) |
+
+The diffusion faults' figures are from the same CI run. In the review of the lean bench, ce_vertical
+read 0.26 % to 0.29 % with the step between columns.
 
 The vertical fault is caught only by the step between rows, so both orientations must run. The
 plan's estimates from the network model were 3.7 % for ce_enlarged and 0.47 % and 2.1 % for
@@ -203,6 +208,7 @@ the larger orientation:
 | the same with a 1 ns print step | 0.2697 | 0.2459 | 0.3065 | 1634 |
 | the same with a 150 ns write | 0.2697 | 0.2459 | 0.3065 | 1646 |
 | the same at the default chgtol | 0.2318 | 0.2139 | 0.3075 | 1283 |
+| the same at reltol 1e-4 | 0.2648 | 0.2553 | 0.2763 | 3169 |
 | 2 ns step, 1 ns print step, chgtol 1e-15, 150 ns write (the whole deck) | 0.2655 | 0.2481 | 0.3059 | 2283 |
 | the same at the default chgtol (the earlier bench) | 0.2302 | 0.2135 | 0.3007 | 1945 |
 | Gear, reltol 1e-5, chgtol 1e-17, 2 ns (reference) | 0.2684 | 0.2592 | 0.2803 | 17193 |
@@ -211,6 +217,7 @@ the larger orientation:
 The whole deck is the earlier transient at the bench's tolerance. `tests/test_diffusion.py` holds
 the bench against it within 0.02 % of the step on the recorded runs of `tests/cases/write`: 0.2697 %
 against 0.2655 % at tt, 0.3269 % against 0.3281 % and 0.3139 % against 0.3196 % in two mismatch
-samples. Trapezoidal integration at reltol 1e-4 with chgtol 1e-15 comes within 0.005 % of the
-references at ss_hot and ff_cold, but at twice the time points, which the budget cannot carry
-(the note "CI budget"). A lone run at tt takes DIFF_LONE s, against 22.8 s for the earlier bench.
+samples. A relative tolerance of 1e-4 brings the bench within 0.004 % of the references at every
+corner, but at twice the time points, which the budget cannot carry
+(the note "CI budget"). A lone run at tt takes 20.4 s, against 22.7 s for the earlier bench in the
+same session.

@@ -180,40 +180,62 @@ photodiode 1. With the same settings and mismatch draws, the lean benches agree 
 
 | Run | cds gain_error_pct | whole deck | pixel 1, 3, 4 at most apart |
 | --- | ---: | ---: | ---: |
-| tt | -0.0759 % | -0.0759 % | 0.0014 |
-| sample 1 | -0.1778 % | -0.1777 % | 0.0024 |
-| sample 2 | -0.0866 % | -0.0866 % | 0.0018 |
+| tt | +0.0749 % | +0.0726 % | 0.0022 |
+| sample 1 | -0.1721 % | -0.1722 % | 0.0026 |
+| sample 2 | +0.0952 % | +0.0946 % | 0.0027 |
 
-The pixel bench at tt reads after_overrange_gain_error_pct +0.0344 % against +0.0352 % in the
-whole deck, and its nodes, clamp step and swing agree within 0.1 mV. Pixel 3 read +0.0366 % after
-pixel 1 in the cds bench at tt and +0.0344 % after the over-range pixel 2, so with t0 at 900 ns
-the write keeps no measurable memory of a saturated pixel.
+The pixel bench at tt reads after_overrange_gain_error_pct +0.0727 % against +0.0726 % in the
+whole deck, and its nodes, clamp step and swing agree within 0.01 mV. Pixel 3 read +0.0749 % after
+pixel 1 in the cds bench at tt and +0.0727 % after the over-range pixel 2, so with t0 at 900 ns
+the write keeps no memory of a saturated pixel that these runs can resolve.
+
+A second run of the pixel bench with t0 moved to 400 ns and to 500 ns (the reset released 30 ns
+before) shows what it catches. It was run by the review of this change ("Lean write and diffusion
+benches" in the design review), at the reviewed settings (Gear, reltol 1e-4):
+
+| t0 | pixel bench, ss_hot | tt | ff_cold | cds bench, ss_hot | tt | ff_cold |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| 400 ns | -8.33 % | -2.67 % | -0.44 % | -5.21 % (pixel 3) | | |
+| 500 ns | -2.74 % | -0.66 % | +0.09 % | -1.65 % | -0.43 % | +0.12 % |
+| 900 ns (the cell) | +0.032 % | +0.034 % | +0.212 % | | | |
+
+With t0 at 500 ns only the pixel bench at ss_hot fails its goal, so the lean cds bench alone would
+have missed the memory.
 
 ### Time step and tolerance
 
-The three benches integrate with Gear's method at a 10 ns maximum step and print step and a
-relative tolerance of 1e-4. The earlier cds bench ran the trapezoidal rule at a 2 ns step and
-ngspice's default tolerances, and its gain errors then sat 0.02 to 0.30 points from two tight
-references, one for each method (Gear at 1e-5 with a charge tolerance of 1e-17 C, and the
-trapezoidal rule at 1e-4 and 1e-17 C with a 1 ns step). At the bench's settings they lie within
-0.055 points of the references at tt and ss_hot and within 0.09 points at ff_cold, where the dim
-pixel 3 (a 0.1 V signal, so 0.09 points is 90 uV at the node) is the least settled of them. The
-two references agree within 0.04 points of each other. Runs of
-`.venv/bin/python doc/write_studies.py steps --bench cds --corner CORNER` at the commit that made
-the benches lean, on this machine with other runs beside them:
+The three decks integrate with Gear's method at ngspice's default tolerances, a 10 ns maximum step
+and print step, and every sample time a time point of its own (a pwl source with a corner at each
+sample time). The earlier cds bench ran the trapezoidal rule at a 2 ns step and interpolated its
+samples between time points. At t0 the follower output still settles from the reset's release,
+and between time points 10 ns apart the interpolation moved the dim pixel 3 (a 0.1 V signal, so
+0.1 points is 100 uV at the node) by up to 0.2 points. Its gain errors then lay 0.02 to 0.26 points
+from two tight references, one for each method (Gear at reltol 1e-5 with a charge tolerance of
+1e-17 C, and the trapezoidal rule at 1e-4 and 1e-17 C with a 1 ns step). At the benches' settings
+they lie within 0.041 points of both references at tt and ss_hot and within 0.061 points at
+ff_cold, where the references themselves differ by 0.021 points on pixel 3. In four mismatch
+samples at tt they lie within 0.037 points of the Gear reference. A relative tolerance of 1e-4
+costs a quarter more time points and reads further from the references. A charge tolerance of
+1e-17 C brings pixel 3 about 0.02 points closer for half again as many time points.
+Runs of `.venv/bin/python doc/write_studies.py steps --bench cds --corner CORNER` at the commit
+that gave the benches these settings, on this machine with other runs beside them, in percent:
 
 | Settings | tt: pixels 1, 3, 4 | ss_hot | ff_cold | time points at tt |
 | --- | --- | --- | --- | ---: |
-| Gear, 1e-4, 10 ns (the benches) | -0.029, +0.037, -0.076 | +0.022, +0.044, -0.004 | -0.010, +0.211, -0.100 | 3010 |
-| Gear, 1e-4, 5 ns | -0.029, +0.035, -0.077 | +0.022, +0.043, -0.006 | -0.011, +0.210, -0.098 | 4422 |
-| Gear, 1e-4, 20 ns | -0.025, +0.043, -0.073 | +0.032, +0.056, +0.001 | -0.008, +0.211, -0.095 | 2360 |
-| trapezoidal, default, 2 ns (earlier) | -0.067, -0.054, -0.113 | +0.007, +0.015, -0.026 | -0.154, -0.142, -0.176 | 8210 |
-| Gear, 1e-5, chgtol 1e-17, 10 ns | -0.007, +0.091, -0.056 | +0.028, +0.053, -0.003 | +0.019, +0.120, -0.070 | 11889 |
-| trapezoidal, 1e-4, chgtol 1e-17, 1 ns | -0.000, +0.083, -0.057 | +0.024, +0.058, -0.005 | +0.019, +0.156, -0.076 | 18704 |
+| Gear, 10 ns, samples as time points (the benches) | -0.008, +0.075, -0.070 | +0.028, +0.040, -0.016 | +0.009, +0.061, -0.092 | 2498 |
+| the same at 5 ns | -0.006, +0.074, -0.071 | +0.030, +0.034, -0.018 | +0.009, +0.061, -0.093 | 3932 |
+| the same at 20 ns | -0.004, +0.080, -0.066 | +0.034, +0.050, -0.010 | +0.012, +0.141, -0.089 | 1811 |
+| the same with the samples interpolated | -0.065, -0.048, -0.110 | +0.012, +0.019, -0.022 | -0.155, -0.143, -0.189 | 2431 |
+| the same at reltol 1e-4 | -0.025, +0.040, -0.073 | +0.013, +0.028, -0.012 | -0.018, +0.079, -0.110 | 3125 |
+| the same with chgtol 1e-17 | -0.010, +0.090, -0.066 | +0.019, +0.041, -0.008 | +0.016, +0.106, -0.098 | 3905 |
+| trapezoidal, 2 ns, interpolated (the earlier bench) | -0.067, -0.054, -0.113 | +0.007, +0.015, -0.026 | -0.154, -0.142, -0.176 | 8210 |
+| Gear, reltol 1e-5, chgtol 1e-17, 10 ns (reference) | -0.006, +0.107, -0.056 | +0.026, +0.057, -0.004 | +0.020, +0.122, -0.072 | 12001 |
+| trapezoidal, reltol 1e-4, chgtol 1e-17, 1 ns (reference) | -0.003, +0.116, -0.056 | +0.026, +0.035, -0.004 | +0.017, +0.101, -0.076 | 18725 |
 
-The 20 ns step moves pixel 3 by 0.015 points against the whole deck at tt, which is why the
-benches keep 10 ns. A lone run at tt takes CDS_LONE s (cds) and PIXEL_LONE s (pixel), against 35 s for
-the earlier bench.
+The 20 ns step moves pixel 3 by 0.08 points at ff_cold, which is why the benches keep 10 ns. The
+four samples were run with `signoff sim` of decks at these settings on the same commit, with the
+reference at the same samples. A lone run at tt takes 5.9 s (cds) and 7.9 s (pixel), against
+25.9 s for the earlier bench in the same session (the note "CI budget").
 
 The kit's `dantenna` model draws about 0.5 nA at 3.3 V on 64 um2 from its soft-breakdown fit
 (8 pA/um2), which discharges a dark photodiode by 8 mV/us to 20 mV/us. That sets dark_mv in the
@@ -252,28 +274,37 @@ plates of pixel 1). The extracted cell must keep these names, or the measurement
 
 ## Results
 
-From `signoff run signoff/dampix_cell.toml` on this machine, on the schematic (the cell has no
-layout yet), at the commit "Pixel, source follower and CDS write, with the cds and noise
-benches":
+On the schematic (the cell has no layout yet), from `signoff sim signoff/dampix_cell.toml cds pixel
+noise --corner tt,ss_hot,ff_cold --samples 0` on the decks of the commit "Write benches integrate
+with Gear at ngspice's default tolerance and take every sample time as a time point of its own;
+missing samples are named in the plan's order; recorded runs of the new decks". The rows read the
+same figures in the clean-clone CI run of that commit on 2 cores.
 
-| Figure | tt | ss_hot | ff_cold |
-| --- | ---: | ---: | ---: |
-| gain_error_pct (limit within 2 %) | -0.115 | -0.031 | -0.176 |
-| sf_gain | 0.848 | 0.836 | 0.859 |
-| sf_swing_v | 2.035 | 1.702 | 2.375 |
-| dark_mv | 4.4 | 21.6 | -5.1 |
-| dark_rate_mv_per_us | 7.8 | 19.3 | 1.2 |
-| overrange_node_v (goal 1.5 V to 1.7 V) | 1.586 | 1.586 | 1.586 |
-| brightest_node_v (goal 1.5 V to 1.7 V) | 1.610 | 1.617 | 1.599 |
-| input_noise_uv (stretch, at most 500 uV) | 439.3 | 499.8 | 383.2 |
-| noise at t0 and t1, uV at the node | 345.9, 270.3 | 385.6, 318.2 | 308.8, 225.9 |
-| ktc_ratio | 1.001 | 0.994 | 1.003 |
-| kT/C by .noise and by hand, uV | 132.9, 131.8 | 138.9, 137.4 | 123.1, 122.3 |
+| Figure | Bench | tt | ss_hot | ff_cold |
+| --- | --- | ---: | ---: | ---: |
+| gain_error_pct (limit within 2 %) | cds | +0.075 | +0.039 | -0.092 |
+| pixels 1, 3 and 4 | cds | -0.008, +0.075, -0.070 | +0.028, +0.039, -0.016 | +0.009, +0.061, -0.092 |
+| sf_gain | cds | 0.848 | 0.836 | 0.860 |
+| dark_mv | cds | 3.8 | 21.3 | -6.0 |
+| dark_rate_mv_per_us | cds | 7.9 | 19.4 | 1.5 |
+| after_overrange_gain_error_pct (goal within 2 %) | pixel | +0.073 | +0.025 | +0.058 |
+| sf_swing_v | pixel | 2.035 | 1.702 | 2.375 |
+| overrange_node_v (goal 1.5 V to 1.7 V) | pixel | 1.586 | 1.586 | 1.587 |
+| brightest_node_v (goal 1.5 V to 1.7 V) | pixel | 1.612 | 1.618 | 1.601 |
+| clamp_step_v | pixel | 0.066 | 0.077 | 0.053 |
+| input_noise_uv (stretch, at most 500 uV) | noise | 438.3 | 499.0 | 382.1 |
+| noise at t0 and t1, uV at the node | noise | 345.5, 269.3 | 385.2, 317.4 | 308.3, 224.7 |
+| ktc_ratio | noise | 0.998 | 0.994 | 1.003 |
+| kT/C by .noise and by hand, uV | noise | 132.9, 131.8 | 138.9, 137.4 | 123.1, 122.3 |
 
-Over the 40 mismatch samples at tt, gain_error_pct has a mean of -0.152 % and a sigma of 0.137 %
-(-0.328 % to +0.197 %), so mean plus and minus 3 sigma lies from -0.563 % to +0.258 %. The figure
-takes the pixel of largest error with its sign, so it flips between pixels from sample to sample,
-which widens its sigma beyond that of any one pixel.
+Over the 40 mismatch samples at tt of that CI run, the gain error of each pixel has a sigma of
+0.104 % (pixel 1), 0.126 % (pixel 3) and 0.119 % (pixel 4), with means of -0.028 %, +0.085 % and
+-0.098 %, so every pixel lies within -0.455 % and +0.463 % at 3 sigma. gain_error_pct takes the
+pixel of largest error with its sign, and here it is positive in 20 samples and negative in 20, so
+its sigma of 0.204 % around a mean of -0.003 % is wider than any pixel's, and the row reads
+-0.616 % to +0.609 %. With the earlier bench's settings the pixels' means lay 0.04 to 0.13 points
+lower, the figure was negative in 35 samples, and the row read -0.597 % to +0.296 % (the CI run of
+the commit "Read deck header gives the measured run time; two blank lines before a function").
 
 The SF swing at ss_hot, 1.70 V, holds the span over the CDS gain (1.0 V) and the over-range level
 (1.2 V). The over-range node sits at 1.586 V at every corner, 86 mV above `vref` + 1.0 V, because

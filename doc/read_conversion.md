@@ -316,7 +316,8 @@ change is the replica in their periphery:
 | noise before / after | | 14.4 s / 13.7 s | 3 | 43 s / 41 s | a share of the 200 s |
 
 The replica drawn with m=4 saves no measurable time in the cds, diffusion and noise benches, whose
-cells hold far more devices.
+cells hold far more devices. The cds and diffusion benches were made lean afterwards, and the note
+"CI budget" keeps every bench's current figures.
 
 Both benches stay above their allowances. In a run at tt of the first form of the comparator bench
 (three levels at s, s/4 and s/16, 123.7 us, a working state that was not committed), 3000 of its
