@@ -144,11 +144,9 @@ def measure(arguments):
 def measure_cds(text, spec_path):
     from dampix import cds
 
-    try:
-        spec = render.specification.load(spec_path)
-        found = cds.figures(text, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
-    except (cds.CdsError, render.specification.SpecError) as error:
-        print(f"measure: FAIL: {error}")
+    found = _measured(lambda output, spec: cds.figures(output, spec["capacitors"]["cds_gain"], spec["signal"]["vref"]),
+                      text, spec_path, cds.CdsError)
+    if found is None:
         return 1
     for pixel, percent in found["per_pixel_pct"].items():
         print(f"gain_error_{pixel}_pct = {percent:.6g}")
@@ -162,11 +160,10 @@ def measure_cds(text, spec_path):
 def measure_pixel(text, sweep, spec_path):
     from dampix import cds
 
-    try:
-        spec = render.specification.load(spec_path)
-        found = cds.pixel_figures(text, sweep, spec["capacitors"]["cds_gain"], spec["signal"]["vref"])
-    except (cds.CdsError, render.specification.SpecError) as error:
-        print(f"measure: FAIL: {error}")
+    found = _measured(lambda output, spec: cds.pixel_figures(output, sweep, spec["capacitors"]["cds_gain"],
+                                                             spec["signal"]["vref"]),
+                      text, spec_path, cds.CdsError)
+    if found is None:
         return 1
     print(f"* pixel {cds.AFTER_OVERRANGE_PIXEL} is written lit right after the over-range pixel {cds.OVERRANGE_PIXEL}")
     for name in ("after_overrange_gain_error_pct", "overrange_node_v", "brightest_node_v", "clamp_step_v", "sf_swing_v"):
@@ -183,7 +180,7 @@ READ_FIGURES = ("level_error_mv", "read_gain_error_pct", "white_margin_lsb", "wh
 def measure_comparator(text, spec_path):
     from dampix import comparator
 
-    found = _measured(comparator.measure, text, spec_path)
+    found = _measured(comparator.measure, text, spec_path, comparator.ComparatorError)
     if found is None:
         return 1
     for pixel, error in found["zero_slope_mv"].items():
@@ -197,9 +194,9 @@ def measure_comparator(text, spec_path):
 
 
 def measure_read(text, spec_path):
-    from dampix import read
+    from dampix import comparator, read
 
-    found = _measured(read.measure, text, spec_path)
+    found = _measured(read.measure, text, spec_path, comparator.ComparatorError)
     if found is None:
         return 1
     for pixel, error in found["conversion_mv"].items():
@@ -208,13 +205,11 @@ def measure_read(text, spec_path):
     return _print_figures(found, READ_FIGURES)
 
 
-def _measured(measure_output, text, spec_path):
-    """The figures of a read bench's output, or None after printing why there are none."""
-    from dampix import comparator
-
+def _measured(measure_output, text, spec_path, error_type):
+    """The figures of a bench's output, or None after printing why there are none."""
     try:
         return measure_output(text, render.specification.load(spec_path))
-    except (comparator.ComparatorError, render.specification.SpecError) as error:
+    except (error_type, render.specification.SpecError) as error:
         print(f"measure: FAIL: {error}")
         return None
 

@@ -922,7 +922,7 @@ bench. The runs were kept outside the repository.
        decks read within 0.003 points (cds), 0.001 points (pixel) and 0.006 % (diffusion) of them.
      - ``tests/test_cds.py``, ``tests/test_diffusion.py``
      - Yes
-   * - The reviewed settings (Gear, reltol 1e-4, 10 ns) read the gain errors up to 0.094 points
+   * - The settings first chosen (Gear, reltol 1e-4, 10 ns) read the gain errors up to 0.094 points
        from a tight reference at ff_cold and 0.125 points in a mismatch sample at tt, where the
        bench read 0.301 % against 0.426 %, too low in magnitude. The agreement with the whole deck
        cannot show this, because both share the settings.

@@ -16,11 +16,12 @@ import argparse
 import json
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dampix import cds, diffusion, noise, render, runner, spec as specification
+from dampix import cds, diffusion, noise, render, spec as specification
+
+import read_studies
 
 # (name, maximum step ns, options, samples as time points); the last two are tight references, one
 # for each integration method
@@ -57,18 +58,10 @@ POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)", re.M)
 
 
 def folder_with_cells(folder, sizing):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dampix_cell.spice").write_text(render.cell_netlist(sizing))
-    (folder / "dampix_gain.spice").write_text(render.gain_cell(sizing))
+    """A run folder with the cells, and no sweep file left by an earlier run."""
+    read_studies.folder_with_cells(folder, sizing)
     (folder / render.SWEEP_FILE).unlink(missing_ok=True)
     return folder
-
-
-def timed(job):
-    """Seconds that one run took; ngspice runs one thread, so on a free core this is its processor time."""
-    start = time.time()
-    runner.run(*job)
-    return time.time() - start
 
 
 def points(text):
@@ -96,7 +89,7 @@ def steps(spec, sizing, runs, workers, corner, bench, only=None):
             folder = folder_with_cells(runs / f"diffusion_{corner}_{label}", sizing)
             jobs.append(((deck.replace(".endc", "rusage all\n.endc"), folder, "diffusion"), name))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        times = list(pool.map(lambda job: timed(job[0]), jobs))
+        times = list(pool.map(lambda job: read_studies.timed(job[0]), jobs))
     for (job, name), wall in zip(jobs, times):
         text = (job[1] / f"{job[2]}.out").read_text()
         if bench == "cds":
@@ -127,7 +120,7 @@ def bench_decks(spec, sizing, corner):
 def times(spec, sizing, runs):
     for bench, deck in bench_decks(spec, sizing, render.corners()["tt"]).items():
         folder = folder_with_cells(runs / f"time_{bench}", sizing)
-        wall = timed((deck, folder, bench))
+        wall = read_studies.timed((deck, folder, bench))
         print(f"{bench}: {wall:.1f} s a run at tt")
 
 

@@ -13,8 +13,11 @@ A bench runs once for each corner and Monte Carlo sample that a row reads, and r
 same bench at the same corner share a run. The seconds are the processor time of one run at tt on
 one thread, the least of three runs of each deck made one after the other on one core, while a CI
 run used two other cores of the machine. Before is main at the commit "Read deck header gives the
-measured run time; two blank lines before a function", after is the commit that made the write
-and diffusion benches lean, and both were timed in the same session.
+measured run time; two blank lines before a function", after is the commit "Write benches
+integrate with Gear at ngspice's default tolerance and take every sample time as a time point of
+its own; missing samples are named in the plan's order; recorded runs of the new decks", and both
+were timed in the same session by a script outside the repository that renders each deck with the
+engine (`doc/write_studies.py times` runs the same decks once each).
 
 | Bench | Runs a sign-off | Before, s a run | Before, s a sign-off | After, s a run | After, s a sign-off | Allowance on the schematic |
 | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -71,7 +74,9 @@ the faults check took 430 s of wall time on 2 cores and caught all seven faults.
 
 ## Tests, build and predictions
 
-The ten slowest tests at the commit that made the benches lean, from `pytest --durations=10`, in
+The ten slowest tests at the commit "Lean cds bench of the gain error's writes, a pixel bench for
+the over-range writes and the follower sweep, and a lean diffusion bench, each held against its
+whole deck on recorded runs", from `pytest --durations=10`, in
 seconds of wall time on 8 cores:
 
 | Test | s |

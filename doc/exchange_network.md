@@ -197,9 +197,11 @@ chgtol at 1e-15 C it lies 0.002 % above them at tt and 0.013 % below at ss_hot, 
 more time points. At ff_cold every setting short of the references reads about 0.027 % above
 them. The 10 ns step costs at most 0.004 % against 2 ns, and the print step and the shorter
 write cost nothing: the written levels settle within 0.1 mV of the 150 ns write at ss_hot. Runs of
-`.venv/bin/python doc/write_studies.py steps --bench diffusion --corner CORNER` at the commit
-that made the bench lean, on this machine with other runs beside them, in percent of the step,
-the larger orientation:
+`.venv/bin/python doc/write_studies.py steps --bench diffusion --corner CORNER` on the diffusion
+deck of the commit "Lean cds bench of the gain error's writes, a pixel bench for the over-range
+writes and the follower sweep, and a lean diffusion bench, each held against its whole deck on
+recorded runs" (the diffusion deck has not changed since), on this machine with other runs beside
+them, in percent of the step, the larger orientation:
 
 | Settings | tt | ss_hot | ff_cold | time points at tt |
 | --- | ---: | ---: | ---: | ---: |

@@ -191,7 +191,7 @@ the write keeps no memory of a saturated pixel that these runs can resolve.
 
 A second run of the pixel bench with t0 moved to 400 ns and to 500 ns (the reset released 30 ns
 before) shows what it catches. It was run by the review of this change ("Lean write and diffusion
-benches" in the design review), at the reviewed settings (Gear, reltol 1e-4):
+benches" in the design review), at the settings first chosen (Gear, reltol 1e-4):
 
 | t0 | pixel bench, ss_hot | tt | ff_cold | cds bench, ss_hot | tt | ff_cold |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -217,8 +217,10 @@ ff_cold, where the references themselves differ by 0.021 points on pixel 3. In f
 samples at tt they lie within 0.037 points of the Gear reference. A relative tolerance of 1e-4
 costs a quarter more time points and reads further from the references. A charge tolerance of
 1e-17 C brings pixel 3 about 0.02 points closer for half again as many time points.
-Runs of `.venv/bin/python doc/write_studies.py steps --bench cds --corner CORNER` at the commit
-that gave the benches these settings, on this machine with other runs beside them, in percent:
+Runs of `.venv/bin/python doc/write_studies.py steps --bench cds --corner CORNER` on the decks of
+the commit "Write benches integrate with Gear at ngspice's default tolerance and take every sample
+time as a time point of its own; missing samples are named in the plan's order; recorded runs of the
+new decks", on this machine with other runs beside them, in percent:
 
 | Settings | tt: pixels 1, 3, 4 | ss_hot | ff_cold | time points at tt |
 | --- | --- | --- | --- | ---: |
