@@ -69,7 +69,7 @@ SCHEMA = {
         "sf_min_gain": Key("least source-follower gain at every corner", 0.0, 1.0, most_open=True),
         "clamp_v": Key("node above vref at which the clamp holds an over-range pixel, V", 0.0),
         "overrange_v": Key("node above vref that an over-range pixel may reach at most, V", 0.0),
-        "exposure_us": Key("shortest exposure, which sets the largest full-scale photocurrent, us", 0.0),
+        "exposure_us": Key("light window of the cds bench, which sets the largest full-scale photocurrent, us", 0.0),
         "brightest": Key("brightest photocurrent that the clamp holds below pixel.overrange_v, in full scales",
                          2.0, 1000.0, least_open=False),
     },

@@ -407,6 +407,12 @@ the same way (34 runs) and found two more faults. The runs were kept outside the
      - The full-scale charge counts the devices on the node from an AC run.
      - full_scale_fc in ``dampix predict`` (10 %)
      - Yes
+   * - The cds rows' figures were stated without their light window, ending 400 ns before t1.
+       Lit until t1, the 1.5 us write fails the row.
+     - Wrong figure
+     - The rows name the window, the note the 3.6 us exposure.
+     - None
+     - Yes
 
 Both reviewers found these sound: the stage's gain at ss_hot over the output range of the write
 (at least 85.4 dB from 1.0 V to 1.7 V, so no compression), the SF swing at 100 times full scale

@@ -57,8 +57,9 @@ because the SF output sits near 2 V at reset.
   brighter pixel falls further by the clamp's gate-source step between the two currents (with
   the body effect of the falling source), seen at the node through the SF and the CDS gain, and
   by 3 sigma of the clamp's threshold offset against its replica. The brightest photocurrent is
-  `pixel.brightest` full scales over the shortest exposure `pixel.exposure_us`. The last 20 % of
-  the room is left to the offsets of the periphery's replica.
+  `pixel.brightest` full scales over `pixel.exposure_us` (1 us, the cds bench's light window,
+  shorter than any exposure that holds the cds row). The last 20 % of the room is left to the
+  offsets of the periphery's replica.
 - Reset, select and the left-plate switch are of least size.
 - The photodiode's full-scale charge is its depletion charge, read from the kit's `darea` and
   `dperim` models, and the charge of the devices on its node (reset, clamp, select, and through
@@ -75,7 +76,8 @@ follower swing at ss_hot: 1.648 V against span / CDS gain 1.000 V (over-range 1.
 
 ## CDS write
 
-The write of pixel K, as the cds bench drives it, in ns from its start:
+The table gives the write of pixel K as the cds bench drives it, in ns from its start. Its
+t1 - t0 of 1.5 us is the bench's, and fails the cds row under light that lasts until t1.
 
 | Time | Event |
 | --- | --- |
@@ -104,8 +106,9 @@ Two margins set this timing.
 The light in the bench stops 400 ns before t1, so the stage has followed the SF when the node is
 sampled. A real exposure lasts until t1, and the stage then lags the falling SF output by 64 ns
 to 72 ns, which takes that lag over the exposure off the signal (-4.6 % at tt for a 1.4 us
-exposure). An exposure of 3.6 us or longer keeps this within 2 %, and one of 1 ms makes it
-negligible. The figures of this section are from the runs of the review of this write (see
+exposure). The cds row therefore holds only for an exposure (t1 - t0) of 3.6 us or longer. A
+shorter exposure lit until t1 fails it, the table's 1.5 us among them, and one of 1 ms makes the
+loss negligible. The figures of this section are from the runs of the review of this write (see
 "Pixel and CDS write" in the design review).
 
 ## Clamp line
@@ -284,7 +287,7 @@ same figures in the clean-clone CI run of that commit on 2 cores.
 
 | Figure | Bench | tt | ss_hot | ff_cold |
 | --- | --- | ---: | ---: | ---: |
-| gain_error_pct (limit within 2 %) | cds | +0.075 | +0.039 | -0.092 |
+| gain_error_pct (limit within 2 %, light ending 400 ns before t1) | cds | +0.075 | +0.039 | -0.092 |
 | pixels 1, 3 and 4 | cds | -0.008, +0.075, -0.070 | +0.028, +0.039, -0.016 | +0.009, +0.061, -0.092 |
 | sf_gain | cds | 0.848 | 0.836 | 0.860 |
 | dark_mv | cds | 3.8 | 21.3 | -6.0 |
