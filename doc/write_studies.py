@@ -66,7 +66,9 @@ def folder_with_cells(folder, sizing):
 
 def points(text):
     found = POINTS.search(text)
-    return int(found[1]) if found else 0
+    if not found:
+        sys.exit("write_studies: ngspice printed no transient time points (rusage all)")
+    return int(found[1])
 
 
 def steps(spec, sizing, runs, workers, corner, bench, only=None):
